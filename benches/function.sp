@@ -1,0 +1,46 @@
+Whole mixer with a tone above the LO
+.include ../cells/quadmix.spice
+.include parts/rig.sp
+.include parts/lo_running.sp
+
+* wanted tone 300 kHz above the LO, -40 dBm available
+.param rf_amp=8.944m
+.param tone_offset=300k
+.csparam rf_freq={lo_freq+tone_offset}
+Vrf_p rf_source_p 0 sin(0 {rf_amp/2} {lo_freq+tone_offset})
+Vrf_n rf_source_n 0 sin(0 {-rf_amp/2} {lo_freq+tone_offset})
+
+.control
+save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) i(vsupply)
+tran 1n 4.5u 0 50p
+
+* check the stop time
+let t_end = time[length(time)-1]
+if t_end < 4.499e-6
+  echo "error: the function run stopped at $&t_end s"
+end
+
+* RF amplitude over the analysis window
+* The window from 1.1667 us to 4.5 us is one whole period of the 300 kHz tone.
+let rf_in = v(rf_p) - v(rf_n)
+let rf_sine = rf_in * sin(2*pi*rf_freq*time)
+let rf_cosine = rf_in * cos(2*pi*rf_freq*time)
+meas tran rf_sine_area integ rf_sine from=1.16667u to=4.5u
+meas tran rf_cosine_area integ rf_cosine from=1.16667u to=4.5u
+let rf_amp_v = 2 * sqrt(rf_sine_area^2 + rf_cosine_area^2) / 3.33333u
+echo "$&rf_amp_v" > rf_amplitude.txt
+
+* supply current
+meas tran supply_avg avg i(vsupply) from=1.0u to=4.5u
+let supply_ma = -supply_avg * 1e3
+if supply_ma < 5
+  echo "error: the supply current of $&supply_ma mA is below the design's, so the bias is dead"
+end
+print rf_amp_v supply_ma
+
+* write I and Q on a 1 ns grid
+let i_out = v(bb_ip) - v(bb_in)
+let q_out = v(bb_qp) - v(bb_qn)
+linearize i_out q_out
+wrdata baseband.txt i_out q_out
+.endc

@@ -1,0 +1,100 @@
+* Fully differential two-stage op-amp
+.subckt opamp vdd vss in_p in_n out_p out_n bias
+
+* bias mirrors
+XPbias bias bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; 20 uA in weak inversion, 8 um fingers as in every PMOS mirror
+XPtail tail bias vdd vdd sg13_lv_pmos w=880u l=1u ng=110 ; 55 x 20 uA, saturated at 0.1 V
+XPnbias nbias bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; 20 uA
+XNnbias nbias nbias vss vss sg13_lv_nmos w=4u l=1u ; 4 um fingers as in the NMOS mirrors
+XPload_bias load_bias bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; 20 uA
+XNload_bias load_bias load_bias vss vss sg13_lv_nmos w=4u l=4u ; matches the first-stage load fingers
+XNab class_ab nbias vss vss sg13_lv_nmos w=4u l=1u ; 20 uA
+XPab_bias class_ab class_ab vdd vdd sg13_lv_pmos w=2u l=0.13u ; one output finger
+
+* input pair
+XPin_p first_p in_p tail tail sg13_lv_pmos w=2000u l=0.5u ng=100 ; weak inversion at 0.55 mA, area for flicker noise
+XPin_n first_n in_n tail tail sg13_lv_pmos w=2000u l=0.5u ng=100 ; weak inversion at 0.55 mA, area for flicker noise
+
+* first-stage loads
+* The fixed loads carry three quarters of the current with long channels for low flicker noise.
+* The trim loads carry the rest under common-mode control and keep the cmfb node fast.
+XNload_p first_p load_bias vss vss sg13_lv_nmos w=80u l=4u ng=20 ; 20 x 20 uA
+XNload_n first_n load_bias vss vss sg13_lv_nmos w=80u l=4u ng=20 ; 20 x 20 uA
+XNtrim_p first_p cmfb vss vss sg13_lv_nmos w=19.2u l=2u ng=8 ; 4 x the cmfb diode
+XNtrim_n first_n cmfb vss vss sg13_lv_nmos w=19.2u l=2u ng=8 ; 4 x the cmfb diode
+
+* start-up clamps
+* If the outputs are driven high, RF and RCM lift the inputs until the input pair turns off.
+* Each clamp sees its output's level at the opposite input and pulls that output down until
+* the pair conducts again. At the normal input level of 0.25 V or less it is off.
+XNclamp_p out_p in_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 ; about 1 mA with the input at 0.65 V, slow_cold
+XNclamp_n out_n in_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 ; about 1 mA with the input at 0.65 V, slow_cold
+
+* class-AB output stage
+* Each PMOS gate follows its first-stage node through a capacitor and returns to the class_ab
+* level through a resistor, so both devices push and pull above 100 kHz.
+XNout_p out_p first_p vss vss sg13_lv_nmos w=72u l=0.5u ng=12 ; gate near 0.43 V, below the pair drain
+XNout_n out_n first_n vss vss sg13_lv_nmos w=72u l=0.5u ng=12 ; gate near 0.43 V, below the pair drain
+XPout_p out_p gate_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 ; 20 x 20 uA quiescent, 0.9 mA peak
+XPout_n out_n gate_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 ; 20 x 20 uA quiescent, 0.9 mA peak
+XCab_p first_p gate_p cap_cmim w=52u l=52u ; 4 pF, 40 x the PMOS gate
+XCab_n first_n gate_n cap_cmim w=52u l=52u ; 4 pF, 40 x the PMOS gate
+XRab_p gate_p class_ab vss rppd w=0.5u l=485u b=0 ; 250 kohm, 1 us recovery
+XRab_n gate_n class_ab vss rppd w=0.5u l=485u b=0 ; 250 kohm, 1 us recovery
+
+* miller compensation
+XRz_p first_p zero_p vss rppd w=4u l=4.2u b=0 ; 290 ohm, zero near the output pole
+XRz_n first_n zero_n vss rppd w=4u l=4.2u b=0 ; 290 ohm, zero near the output pole
+XCc_p zero_p out_p cap_cmim w=95u l=95u ; 13.5 pF
+XCc_n zero_n out_n cap_cmim w=95u l=95u ; 13.5 pF
+
+* divider supply
+* The dividers hang from a switch that opens when the bias current stops, so a disabled
+* op-amp draws no current through them.
+XPsupply cmfb_supply enable_n vdd vdd sg13_lv_pmos w=4u l=0.13u ; 500 ohm against 40 kohm dividers
+XRen enable_n vdd vss rppd w=0.5u l=1940u b=0 ; 1 Mohm, 1 uA when enabled
+XNen enable_n nbias vss vss sg13_lv_nmos w=2u l=1u ; 10 uA, pulls the switch gate low
+
+* output sense dividers
+XRlo_p out_p sense_p vss rppd w=0.5u l=78u b=0 ; 40 kohm, halves the way to vdd
+XRhi_p sense_p cmfb_supply vss rppd w=0.5u l=78u b=0 ; 40 kohm
+XRlo_n out_n sense_n vss rppd w=0.5u l=78u b=0 ; 40 kohm
+XRhi_n sense_n cmfb_supply vss rppd w=0.5u l=78u b=0 ; 40 kohm
+XClo_p out_p sense_p cap_cmim w=12u l=12u ; 0.2 pF keeps the divider flat
+XChi_p sense_p cmfb_supply cap_cmim w=12u l=12u ; 0.2 pF
+XClo_n out_n sense_n cap_cmim w=12u l=12u ; 0.2 pF
+XChi_n sense_n cmfb_supply cap_cmim w=12u l=12u ; 0.2 pF
+
+* reference divider, a replica of the sense dividers
+XRbot ref_tap vss vss rppd w=1u l=65.5u b=0 ; ref_tap at 0.3 of the supply
+XRlo_ref_p ref_tap ref_p vss rppd w=0.5u l=78u b=0 ; as XRlo_p
+XRhi_ref_p ref_p cmfb_supply vss rppd w=0.5u l=78u b=0 ; as XRhi_p
+XRlo_ref_n ref_tap ref_n vss rppd w=0.5u l=78u b=0 ; as XRlo_n
+XRhi_ref_n ref_n cmfb_supply vss rppd w=0.5u l=78u b=0 ; as XRhi_n
+XClo_ref_p ref_tap ref_p cap_cmim w=12u l=12u ; as XClo_p
+XChi_ref_p ref_p cmfb_supply cap_cmim w=12u l=12u ; as XChi_p
+XClo_ref_n ref_tap ref_n cap_cmim w=12u l=12u ; as XClo_n
+XChi_ref_n ref_n cmfb_supply cap_cmim w=12u l=12u ; as XChi_n
+
+* common-mode error amplifier
+XNcm_tail cmfb_tail nbias vss vss sg13_lv_nmos w=16u l=1u ng=4 ; 80 uA
+XNsense_p sense_drain sense_p cmfb_tail vss sg13_lv_nmos w=8u l=0.5u ; 20 uA, gate near 0.7 V
+XNsense_n sense_drain sense_n cmfb_tail vss sg13_lv_nmos w=8u l=0.5u ; 20 uA, gate near 0.7 V
+XNref_p ref_drain ref_p cmfb_tail vss sg13_lv_nmos w=8u l=0.5u ; as XNsense_p
+XNref_n ref_drain ref_n cmfb_tail vss sg13_lv_nmos w=8u l=0.5u ; as XNsense_n
+XPsense sense_drain sense_drain vdd vdd sg13_lv_pmos w=8u l=0.5u ; 40 uA
+XPref ref_drain ref_drain vdd vdd sg13_lv_pmos w=8u l=0.5u ; 40 uA
+XPcmfb cmfb ref_drain vdd vdd sg13_lv_pmos w=8u l=0.5u ; 1:1 into the cmfb diode
+XNcmfb cmfb cmfb vss vss sg13_lv_nmos w=4.8u l=2u ng=2 ; 40 uA, trim fingers
+
+* wire loads
+XCw_first_p first_p vss cparasitic c=40f
+XCw_first_n first_n vss cparasitic c=40f
+XCw_out_p out_p vss cparasitic c=60f
+XCw_out_n out_n vss cparasitic c=60f
+XCw_tail tail vss cparasitic c=60f
+XCw_in_p in_p vss cparasitic c=30f
+XCw_in_n in_n vss cparasitic c=30f
+XCw_cmfb cmfb vss cparasitic c=20f
+
+.ends opamp

@@ -1,0 +1,30 @@
+* Quadrature mixer top level
+.include bias.spice
+.include gm.spice
+.include lo_buffer.spice
+.include switch_core.spice
+.include tia.spice
+
+.subckt quadmix vdd vss en rf_p rf_n lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn
+
+* bias
+Xbias vdd vss en gm_bias tia_i_bias tia_q_bias bias
+
+* transconductor
+Xgm vdd vss rf_p rf_n core_rf_p core_rf_n gm_bias gm
+
+* LO buffers
+* Each buffer inverts, so every gate clock is taken from the opposite bench phase.
+Xbuffer_ip vdd vss lo_in gate_ip lo_buffer
+Xbuffer_in vdd vss lo_ip gate_in lo_buffer
+Xbuffer_qp vdd vss lo_qn gate_qp lo_buffer
+Xbuffer_qn vdd vss lo_qp gate_qn lo_buffer
+
+* switch core
+Xcore vss core_rf_p core_rf_n gate_ip gate_in gate_qp gate_qn core_ip core_in core_qp core_qn switch_core
+
+* I and Q transimpedance stages
+Xtia_i vdd vss core_ip core_in bb_ip bb_in tia_i_bias tia
+Xtia_q vdd vss core_qp core_qn bb_qp bb_qn tia_q_bias tia
+
+.ends quadmix
