@@ -4,26 +4,28 @@ CONFIG := signoff/quadmix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test mixer bench signoff pending clean
+.PHONY: all packages test mixer bench signoff pending clean
 
 all: test mixer
 
+# install the measurement scripts' packages
+packages:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
 # run the measurement tests
-test:
+test: packages
 	$(PYTHON) -m pytest -v tests
 
 # run the whole mixer at one corner and print its figures
-mixer:
-	signoff sim $(CONFIG) gain --corner $(CORNER)
-	signoff sim $(CONFIG) function --corner $(CORNER)
-	signoff sim $(CONFIG) power --corner $(CORNER)
+mixer: packages
+	signoff sim $(CONFIG) gain function power --corner $(CORNER)
 
 # run one bench at one corner, as in make bench BENCH=tia_ac CORNER=slow_cold
-bench:
+bench: packages
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # judge every row at every corner
-signoff:
+signoff: packages
 	signoff run $(CONFIG)
 
 pending:

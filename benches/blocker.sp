@@ -69,6 +69,9 @@ meas tran blocked_supply avg i(vsupply) from=1.1u to=1.5u
 let supply_blocked_ma = -blocked_supply * 1e3
 
 * gain change
+* The first run's vectors live in its own plot, tran1.
+let supply_quiet_ma = tran1.supply_quiet_ma
+let gain_quiet_db = tran1.gain_quiet_db
 if supply_quiet_ma < 5
   echo "error: the supply current of $&supply_quiet_ma mA is below the design's, so the bias is dead"
 end

@@ -12,6 +12,7 @@ Brf_n rf_source_n 0 v = {-rf_amp/2} * sin(2*pi*{lo_freq}*time) * (time < {step_t
 
 .control
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) i(vsupply)
+save v(xdut.xgm.drain_p) v(xdut.xgm.source_p) v(xdut.xgm.drain_n) v(xdut.xgm.source_n)
 tran 50p 3u
 
 * check the stop time
@@ -44,6 +45,11 @@ let gain_db = 20 * log10(swing / rf_amp_v)
 meas tran supply_avg avg i(vsupply) from=1.0u to=1.5u
 let supply_ma = -supply_avg * 1e3
 meas tran out_cm_v avg v(bb_ip) from=1.0u to=1.5u
+* Gm pair headroom
+let gm_vds_p = v(xdut.xgm.drain_p) - v(xdut.xgm.source_n)
+let gm_vds_n = v(xdut.xgm.drain_n) - v(xdut.xgm.source_p)
+meas tran gm_vds_p_v avg gm_vds_p from=1.0u to=1.5u
+meas tran gm_vds_n_v avg gm_vds_n from=1.0u to=1.5u
 if supply_ma < 5
   echo "error: the supply current of $&supply_ma mA is below the design's, so the bias is dead"
 end

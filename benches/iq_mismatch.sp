@@ -70,16 +70,27 @@ alter vground_qn dc = input_level
 alter vrf_level dc = input_level
 print idle_ma input_level
 
-* LO-path windows over eight periods
+* LO-path windows over eight periods, with the RF current of each sign
+* The gates couple LO charge into the virtual grounds whatever the RF current is. Half the
+* difference of the two runs keeps only the part that the RF current carries through the windows.
 save i(vground_ip) i(vground_in) i(vground_qp) i(vground_qn)
 tran 1p 8.7n 0 2p
-let t_end = time[length(time)-1]
-if t_end < 8.69e-9
-  echo "error: the window run stopped at $&t_end s"
+let positive_end = time[length(time)-1]
+if positive_end < 8.69e-9
+  echo "error: the window run with positive current stopped at $&positive_end s"
 end
 let window_i = i(vground_ip) - i(vground_in)
 let window_q = i(vground_qp) - i(vground_qn)
-wrdata windows.txt window_i window_q
+wrdata windows_positive.txt window_i window_q
+alter irf dc = -100u
+tran 1p 8.7n 0 2p
+let negative_end = time[length(time)-1]
+if negative_end < 8.69e-9
+  echo "error: the window run with negative current stopped at $&negative_end s"
+end
+let window_i = i(vground_ip) - i(vground_in)
+let window_q = i(vground_qp) - i(vground_qn)
+wrdata windows_negative.txt window_i window_q
 
 * TIA gains at 300 kHz
 save all

@@ -56,12 +56,15 @@ let rf_amp_v = 2 * sqrt(rf_sine_area^2 + rf_cosine_area^2) / 3.33333u
 let wanted_amp_v = sqrt(wanted_real_area^2 + wanted_imaginary_area^2) / 3.33333u
 let referral_gain = wanted_amp_v / rf_amp_v
 let referral_gain_db = 20 * log10(referral_gain)
+print rf_amp_v referral_gain_db
+set referral_gain = "$&referral_gain"
 
 * hold the switches in W0
 alterparam lo_held=1
 reset
 op
 let idle_ma = -i(vsupply) * 1e3
+print idle_ma
 if idle_ma < 5
   echo "error: the held supply current of $&idle_ma mA is below the design's, so the bias is dead"
 end
@@ -69,20 +72,19 @@ end
 * RF part at the LO frequency
 ac lin 1 920e6 920e6
 let rf_transfer = mag((v(xdut.core_rf_p) - v(xdut.core_rf_n)) / (v(rf_p) - v(rf_n)))
+set rf_transfer = "$&rf_transfer"
 noise v(xdut.core_rf_p, xdut.core_rf_n) vrf_p lin 1 920e6 920e6
-let rf_output_nv = noise1.onoise_spectrum[0] * 1e9
+let rf_output_nv = onoise_spectrum * 1e9
+set rf_output_nv = "$&rf_output_nv"
 
 * baseband part at 300 kHz
 noise v(alone_out_p, alone_out_n) inorton lin 1 300k 300k
-let bb_output_nv = noise3.onoise_spectrum[0] * 1e9
+let bb_output_nv = onoise_spectrum * 1e9
 
 * refer both parts to the input
 * RF-side sources are translated by the whole 25% window of the I path, pi/2 in voltage.
-let vn_rf_nv = rf_output_nv / ac1.rf_transfer * pi / 2
-let vn_bb_nv = bb_output_nv / tran1.referral_gain
+let vn_rf_nv = $rf_output_nv / $rf_transfer * pi / 2
+let vn_bb_nv = bb_output_nv / $referral_gain
 let vn_nv = sqrt(vn_rf_nv^2 + vn_bb_nv^2)
-let referral_gain_db = tran1.referral_gain_db
-let rf_amp_v = tran1.rf_amp_v
-let idle_ma = op1.idle_ma
-print rf_amp_v referral_gain_db idle_ma vn_rf_nv vn_bb_nv vn_nv
+print bb_output_nv vn_rf_nv vn_bb_nv vn_nv
 .endc

@@ -21,8 +21,9 @@ def run(folder):
     return done, {name: float(value) for name, value in figures.items()}
 
 
-def write_windows(folder, q_late_deg=0.0, swap_q=False):
-    """Switch currents of the four 25% windows, with both Q clocks late by q_late_deg."""
+def write_windows(folder, q_late_deg=0.0, swap_q=False, feedthrough=0.0):
+    """Switch currents of the four 25% windows for both signs of the RF current, with both Q clocks late
+    by q_late_deg and an LO feedthrough current of the given amplitude that does not follow the RF current."""
     time = np.linspace(0, PERIODS / LO, PERIODS * 3600 + 1)
     angle = (time * LO * 360.0) % 360.0
     i_plus = angle < 180
@@ -31,7 +32,10 @@ def write_windows(folder, q_late_deg=0.0, swap_q=False):
     w2, w3 = ~i_plus & q_plus, ~i_plus & ~q_plus
     i_current = 1e-4 * (w0.astype(float) - w2)
     q_current = 1e-4 * ((w1.astype(float) - w3) if swap_q else (w3.astype(float) - w1))
-    write_pairs(folder / "windows.txt", time, i_current, q_current)
+    spur_i = feedthrough * np.cos(2 * np.pi * LO * time + 0.4)
+    spur_q = 0.7 * feedthrough * np.cos(2 * np.pi * LO * time - 1.1)
+    write_pairs(folder / "windows_positive.txt", time, i_current + spur_i, q_current + spur_q)
+    write_pairs(folder / "windows_negative.txt", time, -i_current + spur_i, -q_current + spur_q)
 
 
 def write_gains(folder, gain_i=1800.0, gain_q=1800.0):
@@ -88,6 +92,13 @@ def test_tia_phase_error(tmp_path):
     assert figures["irr_db"] == pytest.approx(expected_db(1.0, 2.0), abs=0.2)
 
 
+def test_lo_feedthrough_cancels(tmp_path):
+    print("image_rejection: LO feedthrough as large as the window current, unequal on I and Q")
+    write_windows(tmp_path, feedthrough=1e-4)
+    write_gains(tmp_path)
+    assert run(tmp_path)[1]["irr_db"] > 60
+
+
 def test_swapped_q_windows_read_negative(tmp_path):
     print("image_rejection: W1 and W3 swapped put the wanted tone on the image")
     write_windows(tmp_path, swap_q=True)
@@ -105,7 +116,8 @@ def test_missing_gain_file_fails(tmp_path):
 
 def test_garbled_windows_fail(tmp_path):
     print("image_rejection: garbled window file")
-    (tmp_path / "windows.txt").write_text((CASES / "garbled_baseband.txt").read_text())
+    write_windows(tmp_path)
+    (tmp_path / "windows_negative.txt").write_text((CASES / "garbled_baseband.txt").read_text())
     write_gains(tmp_path)
     done, figures = run(tmp_path)
     assert done.returncode != 0 and "image_rejection:" in done.stderr

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. They worked concrete cases by hand and reported faults they could show. A second review of the plan added three cases (S1 to S3). The table keeps each finding, how severe it is, its fix, and the run or test that covers it. Results name the run that produced them; "schematic" means the transistor netlist with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R1
+     - Q outputs wired with the sideband reversed: RF at f_LO + 300 kHz landed at -300 kHz in I + jQ.
+     - serious
+     - RF+ reaches bb_qn in W1 and bb_qp in W3, RF- the reverse (cells/switch_core.spice).
+     - ``function`` at every corner, and tests/test_sideband.py, whose tone below the LO must read negative. RESULT_R1
+   * - R2
+     - A tailed Gm did not fit at slow_cold: its gate needed about 1.2 V.
+     - serious
+     - No tail, one degeneration half from each source to vss, gates from a constant-gm replica.
+     - ``gain`` at slow_cold and slow_hot, which prints the pair's VDS (gm_vds_p_v, gm_vds_n_v). RESULT_R2
+   * - R3
+     - A +1 dBm Gm alone costs 0.92 dB under the -12 dBm blocker.
+     - serious
+     - Gm IIP3 of at least +3.5 dBm at slow_cold, leaving 0.5 dB to the Gm.
+     - ``blocker`` at slow_cold. The model's gm-only fit is not built yet and is listed in signoff/pending. RESULT_R3
+   * - R4
+     - A class-A TIA output clips under the blocker and leaves about 40 degrees of margin.
+     - serious
+     - Class-AB second stage, left-half-plane zero, CIN of 8 pF, gm2 near 8 mS or more.
+     - ``blocker`` at slow_cold and ``tia_loop`` at every corner. RESULT_R4
+   * - R5
+     - The CMFB error amplifier had no input range at a 0.35 V output level.
+     - serious
+     - Each output is sensed through an rppd divider toward the supply into an NMOS error pair, with the reference through an identical divider.
+     - ``tia_loop`` (cm_pm_deg) at every corner, and out_cm_v printed by ``tia_ac``, ``tia_loop`` and ``gain``. RESULT_R5
+   * - R6
+     - The noise budget left out the Gm's current feed and mixed conventions.
+     - serious
+     - The feed is counted at its 4kT·I/V floor, and one convention holds: the I output's noise over its own conversion gain, with RF-side sources translated by pi/2 in voltage.
+     - ``noise`` at tt, which prints its RF and baseband parts apart (vn_rf_nv, vn_bb_nv). RESULT_R6
+   * - R7
+     - A held noise deck refers its output through a gain that the held circuit does not have, and shows the TIA an open source at 300 kHz.
+     - serious
+     - The RF part comes from .noise at f_LO, the baseband part from .noise at 300 kHz with the TIA inputs seeing the core's baseband impedance, and the deck measures its own conversion gain in a transient with the LO running. The impedance (1.19 kohm differential, resistive) was measured by ``core_impedance`` at tt.
+     - ``noise`` prints referral_gain_db, which must agree with ``gain`` within 0.5 dB. RESULT_R7
+   * - R8
+     - The model cannot learn the Gm's cubic term from in-band compression.
+     - serious
+     - The cubic term is to come from the gm block alone, and the clip from in-band compression.
+     - Not built yet: the model and its bench are listed in signoff/pending.
+   * - R9
+     - The CPU budget was about 2.8 times low.
+     - minor
+     - Sine LO sources in long decks, gear integration at reltol 1e-3, and the time points per second recorded.
+     - ``gain`` at tt ran at 390 time points per second. The CI wall time is in the README. RESULT_R9
+   * - R10
+     - A start-up bench could time the supply ramp of a dead bias, and an aborted run could keep old measures.
+     - minor
+     - Each start-up event is measured in its own window, every run checks its stop time and names its own measures, and every .ac, .noise and transient deck checks its supply current.
+     - ``startup`` at every corner. The planted start-up fault that must fail ``bias_startup`` is not built yet and is listed in signoff/pending. RESULT_R10
+   * - R11
+     - The LO buffer power was counted from the switch gates alone.
+     - minor
+     - 24 um switches and the count redone.
+     - ``power`` at tt. RESULT_R11
+   * - S1
+     - At 1.08 V a TIA left with both outputs near the supply puts its inputs at 0.65 V, which turns the PMOS pair off, so the channel could latch.
+     - serious
+     - An NMOS clamp from each op-amp output to vss, gated by the opposite input, pulls the outputs down whenever the inputs rise. ``startup`` holds all four outputs at the supply while enable is low and requires every output to settle after enable returns.
+     - ``startup`` at every corner. RESULT_S1
+   * - S2
+     - Skew of both Q clocks widens W0 and W2 and narrows W1 and W3, which is a gain error of tan(45 + d/2), not a phase error, and adds to the TIA gain error.
+     - serious
+     - ``iq_mismatch`` drives a DC current through the mismatched core and LO buffers, takes the complex fundamentals of W0 - W2 and W3 - W1 from the switch currents, multiplies each by its TIA's complex gain at 300 kHz, and takes the image rejection from their ratio. The budget is redone below.
+     - ``iq_mismatch`` over 20 seeds at tt, and tests/test_image_rejection.py, which reproduces 28.8 dB for 2.5 degrees of skew and 0.25 dB of TIA error of one sign. RESULT_S2
+   * - S3
+     - Nothing makes the gain and blocker rows run on the extracted core and LO buffers.
+     - serious
+     - Once switch_core and lo_buffer are drawn, each gets its layout key in signoff/quadmix.toml and a configuration of kind analog, and the gain, blocker and model decks must fail when a schematic version of either is loaded.
+     - Not built yet: listed in signoff/pending.
+
+Image-rejection budget
+----------------------
+
+A skew of d degrees on both Q clocks gives a gain ratio of sin((90 + d)/2) / sin((90 - d)/2) between I and Q, about 1 + d·pi/180, with no phase error. It adds directly to the TIA gain error of the same sign. To hold 30 dB in the worst of 20 seeds, the sum of the window ratio and the TIA gain error must stay within 0.55 dB, so each is given 0.25 dB at the worst seed: 1.7 degrees (5 ps) of common Q skew and 0.25 dB of TIA gain error. Phase errors from skew between the two I or the two Q clocks add in quadrature with these.
