@@ -45,7 +45,7 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
    * - R7
      - A held noise deck refers its output through a gain that the held circuit does not have, and shows the TIA an open source at 300 kHz.
      - serious
-     - The RF part comes from .noise at f_LO, the baseband part from .noise at 300 kHz with the TIA inputs seeing the core's baseband impedance, and the deck measures its own conversion gain in a transient with the LO running. The impedance (1.19 kohm differential, resistive) was measured by ``core_impedance`` at tt.
+     - The RF part comes from .noise at f_LO, the baseband part from .noise at 300 kHz with the TIA inputs seeing the core's baseband impedance, and the deck measures its own conversion gain in a transient with the LO running. The impedance (961 ohm differential, resistive, with 48 um switches) was measured by ``core_impedance`` at tt.
      - ``noise`` prints referral_gain_db, which must agree with ``gain`` within 0.5 dB. RESULT_R7
    * - R8
      - The model cannot learn the Gm's cubic term from in-band compression.
@@ -65,7 +65,7 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
    * - R11
      - The LO buffer power was counted from the switch gates alone.
      - minor
-     - 24 um switches and the count redone.
+     - The count redone. The switches were later widened from 24 um to 48 um to carry the blocker current (doc/failures.md), and the buffers were scaled with them.
      - ``power`` at tt. RESULT_R11
    * - S1
      - At 1.08 V a TIA left with both outputs near the supply puts its inputs at 0.65 V, which turns the PMOS pair off, so the channel could latch.

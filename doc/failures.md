@@ -12,7 +12,7 @@ Fix: the bleeder is gone. Without it the loop gain above zero current exceeds on
 
 The first `tia_ac` and `tia_loop` decks put the Gm's coupling capacitor in series with the estimated source resistance, so at 300 kHz the TIA saw almost an open source. With the LO running, the core translates the RF-side impedance at f_LO to baseband, where the coupling capacitor is nearly a short. This is the trap of R7 in the design review.
 
-Fix: `core_impedance` measures the core's baseband impedance with the LO running. It read 1.19 kohm differential, resistive, at tt. The benches now share benches/parts/core_source.sp, which holds that value between the TIA inputs.
+Fix: `core_impedance` measures the core's baseband impedance with the LO running. It read 1.19 kohm differential, resistive, at tt with 24 um switches, and 961 ohm with the 48 um switches that followed. The benches now share benches/parts/core_source.sp, which holds that value between the TIA inputs.
 
 ## Switch paths saturate under the blocker at slow_cold
 
