@@ -25,7 +25,25 @@ The LO buffers invert, so the gate clock of the I+ switches comes from lo_in, an
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one full run of `signoff run signoff/quadmix.toml`, on the schematic with estimated wire loads. None is from an extracted layout or from the model yet. That run ended SIGNOFF OPEN: every row it missed is in signoff/pending.
+
+| row | limit | tt | slow_cold | slow_hot | fast_cold | status |
+|---|---|---|---|---|---|---|
+| conversion gain | 12 to 16 dB | 14.67 | 13.71 | 13.85 | 15.09 | met |
+| blocker desense | at least -1 dB | | -1.42 | | | open |
+| image rejection, worst of 20 seeds | at least 30 dB | 36.4 | | | | met |
+| TIA bandwidth | 0.9 to 1.8 MHz | 1.304 | 1.084 | 1.086 | 1.611 | met |
+| input-referred noise at 300 kHz (.noise estimate) | at most 4.0 nV/rtHz | 4.82 | | | | open |
+| power | at most 18 mW | 16.57 | | | | met |
+| function gain at 300 kHz offset | 12 to 16 dB | 14.47 | | | | met |
+| function sideband ratio | at least 30 dB | 71.1 | 72.8 | 68.4 | 71.5 | met |
+| TIA differential phase margin | at least 60 deg | 78.6 | 77.9 | 81.6 | 73.2 | met |
+| TIA common-mode phase margin | at least 45 deg | 75.1 | 76.5 | 80.5 | 73.4 | met |
+| bias start-up | at most 20 us | 6.47 | 9.29 | 7.40 | 5.35 | met |
+| model gain agreement | at most 0.5 dB | | | | | not built |
+| model IIP3 | at least -4 dBm | | | | | not built |
+
+The stretch rows are not met: the noise stretch (3.0 nV/rtHz) reads 4.82, and the model IIP3 stretch (0 dBm) waits for the model. The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis.
 
 ## Running it
 
@@ -57,7 +75,9 @@ make test
 
 Every bench is a plain ngspice deck in benches/. The LO comes from 50 ohm sources (full-swing sines in the long decks, 60 ps trapezoids in `iq_mismatch`), RF from a 100 ohm differential source, and each output carries 2 pF. Decks that need more than ngspice's measures hand their records to the scripts in scripts/, which tests/ covers.
 
-SPEED_SECTION
+## Simulation time
+
+The first long bench, `gain` at tt, ran 143,518 time points in 368 s, about 390 time points per second, with gear integration at reltol 1e-3 and other simulations sharing the machine. The full sign-off run that made the results above took 1195 s (20 minutes) of wall time on 8 cores. The longest single job is `blocker` at slow_cold, two 3 us runs.
 
 ## Documents
 
