@@ -56,7 +56,7 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
      - The CPU budget was about 2.8 times low.
      - minor
      - Sine LO sources in long decks, gear integration at reltol 1e-3, and the time points per second recorded.
-     - ``gain`` at tt ran at 390 time points per second. The CI wall time is in the README. The full sign-off run took 1195 s on 8 cores.
+     - ``gain`` at tt ran at 390 time points per second. The CI wall time is in the README. The full sign-off run took 1195 s on 8 cores, and ``.ci/run`` on a clean clone 1250 s.
    * - R10
      - A start-up bench could time the supply ramp of a dead bias, and an aborted run could keep old measures.
      - minor
@@ -87,3 +87,37 @@ Image-rejection budget
 ----------------------
 
 A skew of d degrees on both Q clocks gives a gain ratio of sin((90 + d)/2) / sin((90 - d)/2) between I and Q, about 1 + d·pi/180, with no phase error. It adds directly to the TIA gain error of the same sign. To hold 30 dB in the worst of 20 seeds, the sum of the window ratio and the TIA gain error must stay within 0.55 dB, so each is given 0.25 dB at the worst seed: 1.7 degrees (5 ps) of common Q skew and 0.25 dB of TIA gain error. Phase errors from skew between the two I or the two Q clocks add in quadrature with these.
+
+Departures from the plan
+------------------------
+
+The architecture is the plan's. These sizes and levels differ from it, and later reviews should start from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Item
+     - Plan
+     - Built, and why
+   * - Switch width
+     - about 24 um
+     - 48 um. A 24 um path saturates near 1.2 mA at slow_cold, below the blocker's 1.5 mA peak. The LO buffers were scaled with the switches, and power stays at 16.6 mW at tt.
+   * - Gm gate and source levels
+     - 0.95 to 1.0 V and about 0.17 V
+     - 0.64 to 0.66 V and 0.06 to 0.10 V. The sg13_lv threshold at the pair's size is near 0.4 V at tt, well below the plan's figures, so the replica sets a lower gate.
+   * - Share of Gm current reaching the core (k)
+     - about 0.95
+     - about 0.8, measured on the gm block into 100 ohm loads. The pair's and the feed's output conductance and the level resistors load the drain. The degeneration (29 ohm per half) was set so that the delivered Gm is near 6 mS at tt.
+   * - TIA bias current at slow_cold
+     - 20 uA
+     - about 12 uA. The constant-gm bias is PTAT, so the op-amps run on less current when cold. Bandwidth and both margins still hold there.
+   * - Op-amp input-referred noise
+     - 1.5 nV/rtHz
+     - 3.0 nV/rtHz at tt with 0.55 mA per input device. Even with no flicker noise the pair gives about 1.7 nV/rtHz at that current, which is one reason the noise row is open.
+   * - Op-amp output clamps
+     - none
+     - An NMOS from each output to vss, gated by the opposite input, for S1.
+   * - Bias bleeder
+     - none
+     - none. A bleeder tried in the first cut made a half-started state stable at slow_cold (doc/failures.md).

@@ -77,7 +77,7 @@ Every bench is a plain ngspice deck in benches/. The LO comes from 50 ohm source
 
 ## Simulation time
 
-The first long bench, `gain` at tt on the first cut with 24 um switches (`signoff sim`), ran 143,518 time points in 368 s, about 390 time points per second, with gear integration at reltol 1e-3 and other simulations sharing the machine. The full sign-off run that made the results above took 1195 s (20 minutes) of wall time on 8 cores. The longest single job is `blocker` at slow_cold, two 3 us runs.
+The first long bench, `gain` at tt on the first cut with 24 um switches (`signoff sim`), ran 143,518 time points in 368 s, about 390 time points per second, with gear integration at reltol 1e-3 and other simulations sharing the machine. The full sign-off run that made the results above took 1195 s (20 minutes) of wall time on 8 cores, and `.ci/run` on a clean clone with an empty HOME took 1250 s, with the same figures. The longest single job is `blocker` at slow_cold, two 3 us runs.
 
 ## Documents
 
