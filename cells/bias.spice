@@ -2,38 +2,38 @@
 .subckt bias vdd vss en gm_bias tia_i_bias tia_q_bias
 
 * enable inverter
-XMPI en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMNI en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMPI en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum logic inverter, drives only clamp gates
+XMNI en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum logic inverter
 
 * beta multiplier
-XMP1 nbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-XMP2 pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+XMP1 nbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; long channel for output resistance, 5 um fingers
+XMP2 pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; matches XMP1, 1:1 mirror
 XMN1 nbias nbias vss vss sg13_lv_nmos w=20u l=1u ng=8 ; two 10 um units in weak inversion
 XMN2 pbias nbias degen vss sg13_lv_nmos w=80u l=1u ng=32 ; four times MN1
 XR1 degen vss vss rppd w=1u l=7.45u b=0 ; about 2 kohm for a 44 uA core at tt
 
 * The gate lines follow their own rails while the supply ramps, so the core
 * stays off until the start-up branch turns it on.
-XCP vdd pbias cap_cmim w=25u l=25u
-XCN nbias vss cap_cmim w=25u l=25u
+XCP vdd pbias cap_cmim w=25u l=25u ; 0.9 pF holds pbias at the rail during a supply ramp
+XCN nbias vss cap_cmim w=25u l=25u ; 0.9 pF holds nbias at vss during a supply ramp
 
 * start-up
 XMPK kick en_b vdd vdd sg13_lv_pmos w=0.3u l=20u ; weak, so MNK trips well below the running nbias
-XMNK kick nbias vss vss sg13_lv_nmos w=10u l=1u
-XMNKE kick en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMNK kick nbias vss vss sg13_lv_nmos w=10u l=1u ; outruns XMPK once nbias nears its running level
+XMNKE kick en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the start-up off while disabled
 XMS pbias kick vss vss sg13_lv_nmos w=1u l=1u ; strong at any nbias, so no partial start
 
 * enable clamps
-XMPE pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMNE nbias en_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMPE pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ; pulls pbias to vdd when disabled
+XMNE nbias en_b vss vss sg13_lv_nmos w=1u l=0.13u ; pulls nbias to vss when disabled
 
 * output mirrors
 XMO1 gm_mirror nbias vss vss sg13_lv_nmos w=27.5u l=1u ng=11 ; 2.75 units, 3.3 mA per pair side at tt
 XMO2 tia_i_mirror nbias vss vss sg13_lv_nmos w=10u l=1u ng=4 ; one unit, 20 uA at tt
-XMO3 tia_q_mirror nbias vss vss sg13_lv_nmos w=10u l=1u ng=4
+XMO3 tia_q_mirror nbias vss vss sg13_lv_nmos w=10u l=1u ng=4 ; as XMO2
 
 * output switches
 XMS1 gm_bias en gm_mirror vss sg13_lv_nmos w=5u l=0.13u ; short channel, leaks far below 1 nA when off
-XMS2 tia_i_bias en tia_i_mirror vss sg13_lv_nmos w=2u l=0.13u
-XMS3 tia_q_bias en tia_q_mirror vss sg13_lv_nmos w=2u l=0.13u
+XMS2 tia_i_bias en tia_i_mirror vss sg13_lv_nmos w=2u l=0.13u ; small drop at 20 uA, leaks far below 1 nA when off
+XMS3 tia_q_bias en tia_q_mirror vss sg13_lv_nmos w=2u l=0.13u ; as XMS2
 .ends bias

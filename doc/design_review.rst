@@ -70,7 +70,7 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
    * - S1
      - At 1.08 V a TIA left with both outputs near the supply puts its inputs at 0.65 V, which turns the PMOS pair off, so the channel could latch.
      - serious
-     - An NMOS clamp from each op-amp output to vss, gated by the opposite input, pulls the outputs down whenever the inputs rise. ``startup`` holds all four outputs at the supply while enable is low and requires every output to settle after enable returns.
+     - An NMOS clamp from each op-amp output to vss, gated by the opposite input, pulls the outputs down whenever the inputs rise. ``startup`` holds all four outputs at the supply while enable is low and requires every output to settle after enable returns. A scratch transient of the TIA without the clamps, started with its outputs at the supply and its inputs at 0.65 V, also recovered at slow_cold and fast_cold, because the class-AB PMOS cannot hold the outputs high against RF and RCM. The clamps make the pull-down independent of that.
      - ``startup`` at every corner. Result: after enable returned with the outputs held at the supply, all four outputs settled within 10 mV in 4.03, 5.34, 5.60 and 3.01 us at tt, slow_cold, slow_hot and fast_cold in the full ``signoff run signoff/quadmix.toml`` on the schematic.
    * - S2
      - Skew of both Q clocks widens W0 and W2 and narrows W1 and W3, which is a gain error of tan(45 + d/2), not a phase error, and adds to the TIA gain error.
