@@ -10,7 +10,7 @@ XMP1 nbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; long channel for output 
 XMP2 pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; matches XMP1, 1:1 mirror
 XMN1 nbias nbias vss vss sg13_lv_nmos w=20u l=1u ng=8 ; two 10 um units in weak inversion
 XMN2 pbias nbias degen vss sg13_lv_nmos w=80u l=1u ng=32 ; four times MN1
-XR1 degen vss vss rppd w=1u l=7.45u b=0 ; about 2 kohm for a 44 uA core at tt
+XR1 degen vss vss rppd w=1u l=7.45u b=0 ; about 2 kohm, 15 % longer to make up the removed bleeder
 
 * The gate lines follow their own rails while the supply ramps, so the core
 * stays off until the start-up branch turns it on.

@@ -3,7 +3,7 @@
 
 * first stage
 XN1 first in vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ; 4 fF input, light on the 50 ohm LO source
-XP1 first in vdd vdd sg13_lv_pmos w=1.7u l=0.13u ng=1 ; p/n 1.7 holds the output duty near 50.5 % at every corner
+XP1 first in vdd vdd sg13_lv_pmos w=1.7u l=0.13u ng=1 ; p/n 1.7 held the duty near 50.5 % at every corner on the 24 um sizes
 
 * The first stage sees the slow edges of a sine LO, so its threshold sets the duty cycle of the
 * gate clock. Widening XP1 by 10 % adds about 0.8 % of duty and makes adjacent windows overlap.
