@@ -3,10 +3,13 @@
 CONFIG := signoff/quadmix.toml
 CORNER ?= tt
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/switch_core.gds
 
-.PHONY: all packages test mixer bench signoff pending clean
+.PHONY: all packages test layout pictures mixer bench signoff pending clean
 
-all: test mixer
+all: test layout mixer
 
 # install the measurement scripts' packages
 packages:
@@ -16,16 +19,26 @@ packages:
 test: packages
 	$(PYTHON) -m pytest -v tests
 
+# draw the layouts from their Magic scripts
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	$(MAGIC) $< $@
+
+# redraw the layout pictures in doc/
+pictures: layout
+	$(KLAYOUT_PYTHON) scripts/layout_picture.py build/layout/switch_core.gds doc/switch_core.png --width 1200 --height 330
+
 # run the whole mixer at one corner and print its figures
-mixer: packages
+mixer: packages layout
 	signoff sim $(CONFIG) gain function power --corner $(CORNER)
 
 # run one bench at one corner, as in make bench BENCH=tia_ac CORNER=slow_cold
-bench: packages
+bench: packages layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # judge every row at every corner
-signoff: packages
+signoff: packages layout
 	signoff run $(CONFIG)
 
 pending:

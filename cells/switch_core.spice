@@ -28,8 +28,4 @@ XP3RF rf_p gate_qn stack_p3 vss sg13_lv_nmos w=48u l=0.13u ng=16 ; 48 um: half t
 XP3BB stack_p3 gate_in bb_qp vss sg13_lv_nmos w=48u l=0.13u ng=16 ; matches the rf-side switch
 XN3RF rf_n gate_qn stack_n3 vss sg13_lv_nmos w=48u l=0.13u ng=16 ; 48 um: half the 57 ohm of a 24 um switch at slow_cold, 58 fF of gate
 XN3BB stack_n3 gate_in bb_qn vss sg13_lv_nmos w=48u l=0.13u ng=16 ; matches the rf-side switch
-
-* RF lines, estimated wire load
-XWIRE_P rf_p vss cparasitic c=30f ; about 150 um from the coupling capacitor to four drains
-XWIRE_N rf_n vss cparasitic c=30f ; about 150 um from the coupling capacitor to four drains
 .ends switch_core
