@@ -6,10 +6,11 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/layout/switch_core.gds
+EXTRACTED := build/extracted/switch_core.merged.spice
 
-.PHONY: all packages test layout pictures mixer bench signoff pending clean
+.PHONY: all packages test layout extracted pictures mixer bench signoff pending clean
 
-all: test layout mixer
+all: test extracted mixer
 
 # install the measurement scripts' packages
 packages:
@@ -25,20 +26,28 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< $@
 
+# extract each drawn block and merge its parallel fingers
+# Magic writes one instance per finger, which made the whole-mixer transients about twice as slow.
+extracted: $(EXTRACTED)
+
+build/extracted/%.merged.spice: build/layout/%.gds scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+
 # redraw the layout pictures in doc/
 pictures: layout
 	$(KLAYOUT_PYTHON) scripts/layout_picture.py build/layout/switch_core.gds doc/switch_core.png --width 1200 --height 330
 
 # run the whole mixer at one corner and print its figures
-mixer: packages layout
+mixer: packages extracted
 	signoff sim $(CONFIG) gain function power --corner $(CORNER)
 
 # run one bench at one corner, as in make bench BENCH=tia_ac CORNER=slow_cold
-bench: packages layout
+bench: packages extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # judge every row at every corner
-signoff: packages layout
+signoff: packages extracted
 	signoff run $(CONFIG)
 
 pending:
