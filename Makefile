@@ -5,8 +5,8 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/layout/switch_core.gds
-EXTRACTED := build/extracted/switch_core.merged.spice
+LAYOUTS := build/layout/switch_core.gds build/layout/lo_buffer.gds
+EXTRACTED := build/extracted/switch_core.merged.spice build/extracted/lo_buffer.merged.spice
 
 .PHONY: all packages test layout extracted pictures mixer bench signoff pending clean
 
@@ -37,6 +37,7 @@ build/extracted/%.merged.spice: build/layout/%.gds scripts/merge_fingers.py
 # redraw the layout pictures in doc/
 pictures: layout
 	$(KLAYOUT_PYTHON) scripts/layout_picture.py build/layout/switch_core.gds doc/switch_core.png --width 1200 --height 330
+	$(KLAYOUT_PYTHON) scripts/layout_picture.py build/layout/lo_buffer.gds doc/lo_buffer.png --width 800 --height 450
 
 # run the whole mixer at one corner and print its figures
 mixer: packages extracted

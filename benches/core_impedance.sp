@@ -26,10 +26,10 @@ Xbias vdd 0 en gm_bias tia_i_bias tia_q_bias bias
 Rtia_i_bias vdd tia_i_bias 10k
 Rtia_q_bias vdd tia_q_bias 10k
 Xgm vdd 0 rf_p rf_n core_rf_p core_rf_n gm_bias gm
-Xbuffer_ip vdd 0 lo_in gate_ip lo_buffer
-Xbuffer_in vdd 0 lo_ip gate_in lo_buffer
-Xbuffer_qp vdd 0 lo_qn gate_qp lo_buffer
-Xbuffer_qn vdd 0 lo_qp gate_qn lo_buffer
+Xbuffer_ip vdd 0 en lo_in gate_ip lo_buffer
+Xbuffer_in vdd 0 en lo_ip gate_in lo_buffer
+Xbuffer_qp vdd 0 en lo_qn gate_qp lo_buffer
+Xbuffer_qn vdd 0 en lo_qp gate_qn lo_buffer
 Xcore 0 core_rf_p core_rf_n gate_ip gate_in gate_qp gate_qn core_ip core_in core_qp core_qn switch_core
 
 * baseband virtual grounds, with a 1 mV differential test tone at 300 kHz on I

@@ -12,26 +12,27 @@ Vrf_n rf_source_n 0 sin(0 {-rf_amp/2} {lo_freq+tone_offset})
 
 .control
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) i(vsupply)
-tran 1n 4.5u 0 50p
+tran 1n 1.8u 0 50p
 
 * check the stop time
 let t_end = time[length(time)-1]
-if t_end < 4.499e-6
+if t_end < 1.799e-6
   echo "error: the function run stopped at $&t_end s"
 end
 
 * RF amplitude over the analysis window
-* The window from 1.1667 us to 4.5 us is one whole period of the 300 kHz tone.
+* The window from 0.8 us to 1.8 us holds about 920 RF periods and under a third of a period of
+* the 300 kHz tone, which the script fits by least squares together with a level and a drift.
 let rf_in = v(rf_p) - v(rf_n)
 let rf_sine = rf_in * sin(2*pi*rf_freq*time)
 let rf_cosine = rf_in * cos(2*pi*rf_freq*time)
-meas tran rf_sine_area integ rf_sine from=1.16667u to=4.5u
-meas tran rf_cosine_area integ rf_cosine from=1.16667u to=4.5u
-let rf_amp_v = 2 * sqrt(rf_sine_area^2 + rf_cosine_area^2) / 3.33333u
+meas tran rf_sine_area integ rf_sine from=0.8u to=1.8u
+meas tran rf_cosine_area integ rf_cosine from=0.8u to=1.8u
+let rf_amp_v = 2 * sqrt(rf_sine_area^2 + rf_cosine_area^2) / 1.0u
 echo "$&rf_amp_v" > rf_amplitude.txt
 
 * supply current
-meas tran supply_avg avg i(vsupply) from=1.0u to=4.5u
+meas tran supply_avg avg i(vsupply) from=0.8u to=1.8u
 let supply_ma = -supply_avg * 1e3
 if supply_ma < 5
   echo "error: the supply current of $&supply_ma mA is below the design's, so the bias is dead"
@@ -43,4 +44,5 @@ let i_out = v(bb_ip) - v(bb_in)
 let q_out = v(bb_qp) - v(bb_qn)
 linearize i_out q_out
 wrdata baseband.txt i_out q_out
+rusage time
 .endc

@@ -8,25 +8,23 @@ Image rejection from LO-path skew and TIA gain
 Vsupply vdd 0 {vdd}
 Venable en 0 {vdd}
 
-* quadrature LO trapezoids with 60 ps edges from 50 ohm
-* Each delay puts an edge's midpoint on its phase, one period late so that no delay is negative.
-.param lo_period={1/920e6}
-.param edge=60p
-.param high_time={lo_period/2-edge}
-Vlo_ip lo_ip_source 0 pulse(0 {vdd} {lo_period-edge/2} {edge} {edge} {high_time} {lo_period})
-Vlo_in lo_in_source 0 pulse(0 {vdd} {lo_period/2-edge/2} {edge} {edge} {high_time} {lo_period})
-Vlo_qp lo_qp_source 0 pulse(0 {vdd} {1.25*lo_period-edge/2} {edge} {edge} {high_time} {lo_period})
-Vlo_qn lo_qn_source 0 pulse(0 {vdd} {0.75*lo_period-edge/2} {edge} {edge} {high_time} {lo_period})
+* quadrature LO, the full-swing sines of every other bench, from 50 ohm
+* At mid-supply each phase slews at about 2*pi*f_LO*vdd/2, 3.42 V/ns at a buffer input at 1.2 V.
+.include parts/lo_running.sp
+Vlo_ip lo_ip_source 0 sin({lo_ip_level} {lo_swing} {lo_freq} 0 0 0)
+Vlo_in lo_in_source 0 sin({lo_in_level} {lo_swing} {lo_freq} 0 0 180)
+Vlo_qp lo_qp_source 0 sin({lo_qp_level} {lo_swing} {lo_freq} 0 0 -90)
+Vlo_qn lo_qn_source 0 sin({lo_qn_level} {lo_swing} {lo_freq} 0 0 90)
 Rlo_ip lo_ip_source lo_ip 50
 Rlo_in lo_in_source lo_in 50
 Rlo_qp lo_qp_source lo_qp 50
 Rlo_qn lo_qn_source lo_qn 50
 
 * LO buffers and the core as their load
-Xbuffer_ip vdd 0 lo_in gate_ip lo_buffer
-Xbuffer_in vdd 0 lo_ip gate_in lo_buffer
-Xbuffer_qp vdd 0 lo_qn gate_qp lo_buffer
-Xbuffer_qn vdd 0 lo_qp gate_qn lo_buffer
+Xbuffer_ip vdd 0 en lo_in gate_ip lo_buffer
+Xbuffer_in vdd 0 en lo_ip gate_in lo_buffer
+Xbuffer_qp vdd 0 en lo_qn gate_qp lo_buffer
+Xbuffer_qn vdd 0 en lo_qp gate_qn lo_buffer
 Xcore 0 core_rf_p core_rf_n gate_ip gate_in gate_qp gate_qn core_ip core_in core_qp core_qn switch_core
 
 * DC RF current through the windows

@@ -10,20 +10,21 @@ Vrf_n rf_source_n 0 0
 
 .control
 save i(vsupply) v(bb_ip)
-tran 50p 1u
+tran 50p 0.5u
 
 * check the stop time
 let t_end = time[length(time)-1]
-if t_end < 0.999e-6
+if t_end < 0.499e-6
   echo "error: the power run stopped at $&t_end s"
 end
 
-* supply current over 460 whole LO periods
-meas tran supply_avg avg i(vsupply) from=0.5u to=1.0u
+* supply current over 184 whole LO periods
+meas tran supply_avg avg i(vsupply) from=0.3u to=0.5u
 let supply_ma = -supply_avg * 1e3
 let power_mw = supply_ma * supply_v
 if supply_ma < 5
   echo "error: the supply current of $&supply_ma mA is below the design's, so the bias is dead"
 end
 print supply_ma power_mw
+rusage time
 .endc

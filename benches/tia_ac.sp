@@ -21,31 +21,63 @@ Cload_p out_p 0 2p
 Cload_n out_n 0 2p
 
 .control
+* The TIA is judged with the core's lowest and highest baseband resistance over the corners, and
+* each run prints the same figures, so both are held to the limits.
+
+* run with the lowest source resistance
+alterparam core_source_r = {core_source_r_low}
+reset
 op
 let idle_ma = -i(vdd)*1e3
 let out_cm_v = (v(out_p)+v(out_n))/2
 print idle_ma out_cm_v
-set bias_live = 0
+set low_live = 0
 if idle_ma > 1.0
   if out_cm_v > 0.2
     if out_cm_v < 0.5
-      set bias_live = 1
+      set low_live = 1
     end
   end
 end
-
 ac dec 100 10k 100meg
 let zt_db = db(v(out_p) - v(out_n))
-meas ac zt_low_db find zt_db at=10k
-let zt_edge_db = zt_low_db - 3
-meas ac f3db when zt_db=zt_edge_db fall=1
-meas ac zt_peak_db max zt_db
-
-* report the bandwidth only from a live operating point
-if $bias_live
-  let f3db_mhz = f3db/1e6
+meas ac low_zt_db find zt_db at=10k
+let low_edge_db = low_zt_db - 3
+meas ac low_f3db when zt_db=low_edge_db fall=1
+meas ac low_peak_db max zt_db
+if $low_live
+  let f3db_mhz = low_f3db/1e6
   print f3db_mhz
 else
-  echo "operating point outside the design range, no bandwidth reported"
+  echo "error: operating point outside the design range with the lowest source resistance"
 end
+
+* run with the highest source resistance
+alterparam core_source_r = {core_source_r_high}
+reset
+op
+let idle_ma = -i(vdd)*1e3
+let out_cm_v = (v(out_p)+v(out_n))/2
+print idle_ma out_cm_v
+set high_live = 0
+if idle_ma > 1.0
+  if out_cm_v > 0.2
+    if out_cm_v < 0.5
+      set high_live = 1
+    end
+  end
+end
+ac dec 100 10k 100meg
+let zt_db = db(v(out_p) - v(out_n))
+meas ac high_zt_db find zt_db at=10k
+let high_edge_db = high_zt_db - 3
+meas ac high_f3db when zt_db=high_edge_db fall=1
+meas ac high_peak_db max zt_db
+if $high_live
+  let f3db_mhz = high_f3db/1e6
+  print f3db_mhz
+else
+  echo "error: operating point outside the design range with the highest source resistance"
+end
+
 .endc

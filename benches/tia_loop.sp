@@ -33,15 +33,22 @@ Iprobe_n 0 amp_n dc 0 ac 0
 Iref 0 xamp.ref_tap dc 0 ac 0
 
 .control
+* The TIA is judged with the core's lowest and highest baseband resistance over the corners, and
+* each run prints the same figures, so both are held to the limits. Each run makes three ac
+* plots, so the first run's differential plots are ac1 and ac2 and the second's ac4 and ac5.
+
+* run with the lowest source resistance
+alterparam core_source_r = {core_source_r_low}
+reset
 op
 let idle_ma = -i(vdd)*1e3
 let out_cm_v = (v(out_p)+v(out_n))/2
 print idle_ma out_cm_v
-set bias_live = 0
+set low_live = 0
 if idle_ma > 1.0
   if out_cm_v > 0.2
     if out_cm_v < 0.5
-      set bias_live = 1
+      set low_live = 1
     end
   end
 end
@@ -50,6 +57,9 @@ end
 alter @vprobe_p[acmag] = 0.5
 alter @vprobe_n[acmag] = 0.5
 alter @vprobe_n[acphase] = 180
+alter @iprobe_p[acmag] = 0
+alter @iprobe_n[acmag] = 0
+alter @iref[acmag] = 0
 ac dec 40 1k 1g
 alter @vprobe_p[acmag] = 0
 alter @vprobe_n[acmag] = 0
@@ -75,20 +85,85 @@ let tdm_db = db(tdm)
 let tdm_deg = 180/pi*cph(tdm)
 let tcm_db = db(tcm)
 let tcm_deg = 180/pi*cph(tcm)
-meas ac dm_ugf when tdm_db=0 fall=1
-meas ac dm_phase find tdm_deg at=dm_ugf
-meas ac cm_ugf when tcm_db=0 fall=1
-meas ac cm_phase find tcm_deg at=cm_ugf
-let dm_ugf_mhz = dm_ugf/1e6
-let cm_ugf_mhz = cm_ugf/1e6
+meas ac low_dm_ugf when tdm_db=0 fall=1
+meas ac low_dm_phase find tdm_deg at=low_dm_ugf
+meas ac low_cm_ugf when tcm_db=0 fall=1
+meas ac low_cm_phase find tcm_deg at=low_cm_ugf
+let dm_ugf_mhz = low_dm_ugf/1e6
+let cm_ugf_mhz = low_cm_ugf/1e6
 print dm_ugf_mhz cm_ugf_mhz
 
 * report margins only from a live operating point
-if $bias_live
-  let dm_pm_deg = 180 + dm_phase - 360*floor((dm_phase + 180)/360)
-  let cm_pm_deg = 180 + cm_phase - 360*floor((cm_phase + 180)/360)
+if $low_live
+  let dm_pm_deg = 180 + low_dm_phase - 360*floor((low_dm_phase + 180)/360)
+  let cm_pm_deg = 180 + low_cm_phase - 360*floor((low_cm_phase + 180)/360)
   print dm_pm_deg cm_pm_deg
 else
-  echo "operating point outside the design range, no margins reported"
+  echo "error: operating point outside the design range with the lowest source resistance"
+end
+
+* run with the highest source resistance
+alterparam core_source_r = {core_source_r_high}
+reset
+op
+let idle_ma = -i(vdd)*1e3
+let out_cm_v = (v(out_p)+v(out_n))/2
+print idle_ma out_cm_v
+set high_live = 0
+if idle_ma > 1.0
+  if out_cm_v > 0.2
+    if out_cm_v < 0.5
+      set high_live = 1
+    end
+  end
+end
+
+* differential voltage and current injection
+alter @vprobe_p[acmag] = 0.5
+alter @vprobe_n[acmag] = 0.5
+alter @vprobe_n[acphase] = 180
+alter @iprobe_p[acmag] = 0
+alter @iprobe_n[acmag] = 0
+alter @iref[acmag] = 0
+ac dec 40 1k 1g
+alter @vprobe_p[acmag] = 0
+alter @vprobe_n[acmag] = 0
+alter @iprobe_p[acmag] = 1
+alter @iprobe_n[acmag] = 1
+alter @iprobe_n[acphase] = 180
+ac dec 40 1k 1g
+
+* reference injection
+alter @iprobe_p[acmag] = 0
+alter @iprobe_n[acmag] = 0
+alter @iref[acmag] = 1
+ac dec 40 1k 1g
+
+* combine the two differential runs (Middlebrook)
+let tv = -(ac4.v(amp_p)-ac4.v(amp_n))/(ac4.v(out_p)-ac4.v(out_n))
+let ti = 2/(ac5.i(vprobe_n)-ac5.i(vprobe_p)) - 1
+let tdm = (tv*ti - 1)/(tv + ti + 2)
+let href = (v(out_p)+v(out_n))/(2*v(xamp.ref_tap))
+let tcm = href/(1 - href)
+
+let tdm_db = db(tdm)
+let tdm_deg = 180/pi*cph(tdm)
+let tcm_db = db(tcm)
+let tcm_deg = 180/pi*cph(tcm)
+meas ac high_dm_ugf when tdm_db=0 fall=1
+meas ac high_dm_phase find tdm_deg at=high_dm_ugf
+meas ac high_cm_ugf when tcm_db=0 fall=1
+meas ac high_cm_phase find tcm_deg at=high_cm_ugf
+let dm_ugf_mhz = high_dm_ugf/1e6
+let cm_ugf_mhz = high_cm_ugf/1e6
+print dm_ugf_mhz cm_ugf_mhz
+
+* report margins only from a live operating point
+if $high_live
+  let dm_pm_deg = 180 + high_dm_phase - 360*floor((high_dm_phase + 180)/360)
+  let cm_pm_deg = 180 + high_cm_phase - 360*floor((high_cm_phase + 180)/360)
+  print dm_pm_deg cm_pm_deg
+else
+  echo "error: operating point outside the design range with the highest source resistance"
 end
 .endc

@@ -8,8 +8,6 @@ XPnbias nbias bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; 20 uA
 XNnbias nbias nbias vss vss sg13_lv_nmos w=4u l=1u ; 4 um fingers as in the NMOS mirrors
 XPload_bias load_bias bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; 20 uA
 XNload_bias load_bias load_bias vss vss sg13_lv_nmos w=4u l=4u ; matches the first-stage load fingers
-XNab class_ab nbias vss vss sg13_lv_nmos w=4u l=1u ; 20 uA
-XPab_bias class_ab class_ab vdd vdd sg13_lv_pmos w=2u l=0.13u ; one output finger
 
 * input pair
 XPin_p first_p in_p tail tail sg13_lv_pmos w=2000u l=0.5u ng=100 ; weak inversion at 0.55 mA, area for flicker noise
@@ -30,17 +28,38 @@ XNtrim_n first_n cmfb vss vss sg13_lv_nmos w=19.2u l=2u ng=8 ; 4 x the cmfb diod
 XNclamp_p out_p in_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 ; about 1 mA with the input at 0.65 V, slow_cold
 XNclamp_n out_n in_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 ; about 1 mA with the input at 0.65 V, slow_cold
 
+* start-up steering
+* With the outputs near the supply, the inputs rise far enough to turn the input pair off, the
+* first stage falls, and the class-AB stage would hold the outputs high. These devices then take
+* the tail current into both first-stage nodes, which turns the output NMOS on. Their gates sit at
+* the reference tap, well above the input level, so in normal operation they are off.
+XPsteer_p first_p ref_tap tail vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; 1/50 of the pair, 30 nA or less in normal operation
+XPsteer_n first_n ref_tap tail vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; as XPsteer_p
+
 * class-AB output stage
-* Each PMOS gate follows its first-stage node through a capacitor and returns to the class_ab
-* level through a resistor, so both devices push and pull above 100 kHz.
+* Each PMOS gate sits on a diode fed by a fixed sink less a copy of its own NMOS current, so the
+* PMOS current falls as the NMOS current rises and reaches its full value as the NMOS turns off,
+* at DC as well as at the blocker frequency. The coupling capacitor carries the gate above the
+* diode's pole. The replica current is filtered because, integrated on the coupling capacitor near
+* the loop's crossover, it lags the gate by 90 degrees and costs phase margin.
 XNout_p out_p first_p vss vss sg13_lv_nmos w=72u l=0.5u ng=12 ; gate near 0.43 V, below the pair drain
 XNout_n out_n first_n vss vss sg13_lv_nmos w=72u l=0.5u ng=12 ; gate near 0.43 V, below the pair drain
-XPout_p out_p gate_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 ; 20 x 20 uA quiescent, 0.9 mA peak
-XPout_n out_n gate_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 ; 20 x 20 uA quiescent, 0.9 mA peak
+XPout_p out_p gate_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 ; 20 x the gate diode, 0.48 mA idle and 0.94 mA at full in-band drive, tt
+XPout_n out_n gate_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 ; as XPout_p
+XNreplica_p replica_p first_p vss vss sg13_lv_nmos w=12u l=0.5u ng=2 ; two output NMOS fingers, 1/6 of its current
+XNreplica_n replica_n first_n vss vss sg13_lv_nmos w=12u l=0.5u ng=2 ; two output NMOS fingers, 1/6 of its current
+XPreplica_p replica_p replica_p vdd vdd sg13_lv_pmos w=4u l=1u ; mirror input, long for matching
+XPreplica_n replica_n replica_n vdd vdd sg13_lv_pmos w=4u l=1u ; mirror input, long for matching
+XPreturn_p gate_p replica_p vdd vdd sg13_lv_pmos w=4u l=1u ; returns the replica current to the gate
+XPreturn_n gate_n replica_n vdd vdd sg13_lv_pmos w=4u l=1u ; returns the replica current to the gate
+XPgate_p gate_p gate_p vdd vdd sg13_lv_pmos w=2u l=0.13u ; one output PMOS finger
+XPgate_n gate_n gate_n vdd vdd sg13_lv_pmos w=2u l=0.13u ; one output PMOS finger
+XNgate_p gate_p nbias vss vss sg13_lv_nmos w=10u l=1u ; 2.5 x the bias mirror, sets the PMOS current with the NMOS off
+XNgate_n gate_n nbias vss vss sg13_lv_nmos w=10u l=1u ; as XNgate_p
+XCreplica_p replica_p vdd cap_cmim w=26u l=26u ; 1 pF, keeps the replica path out of the loop's crossover
+XCreplica_n replica_n vdd cap_cmim w=26u l=26u ; 1 pF, keeps the replica path out of the loop's crossover
 XCab_p first_p gate_p cap_cmim w=52u l=52u ; 4 pF, 40 x the PMOS gate
 XCab_n first_n gate_n cap_cmim w=52u l=52u ; 4 pF, 40 x the PMOS gate
-XRab_p gate_p class_ab vss rppd w=0.5u l=485u b=0 ; 250 kohm, 1 us recovery
-XRab_n gate_n class_ab vss rppd w=0.5u l=485u b=0 ; 250 kohm, 1 us recovery
 
 * miller compensation
 XRz_p first_p zero_p vss rppd w=4u l=4.2u b=0 ; 290 ohm, zero near the output pole

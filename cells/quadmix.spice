@@ -15,10 +15,14 @@ Xgm vdd vss rf_p rf_n core_rf_p core_rf_n gm_bias gm
 
 * LO buffers
 * Each buffer inverts, so every gate clock is taken from the opposite bench phase.
-Xbuffer_ip vdd vss lo_in gate_ip lo_buffer
-Xbuffer_in vdd vss lo_ip gate_in lo_buffer
-Xbuffer_qp vdd vss lo_qn gate_qp lo_buffer
-Xbuffer_qn vdd vss lo_qp gate_qn lo_buffer
+Xbuffer_ip vdd vss en lo_in gate_ip lo_buffer
+Xbuffer_in vdd vss en lo_ip gate_in lo_buffer
+Xbuffer_qp vdd vss en lo_qn gate_qp lo_buffer
+Xbuffer_qn vdd vss en lo_qp gate_qn lo_buffer
+
+* RF lines between the Gm and the drawn core, estimated
+XWIRE_RF_P core_rf_p vss cparasitic c=30f ; about 150 um from the coupling capacitor to the core's RF pin
+XWIRE_RF_N core_rf_n vss cparasitic c=30f ; about 150 um from the coupling capacitor to the core's RF pin
 
 * switch core
 Xcore vss core_rf_p core_rf_n gate_ip gate_in gate_qp gate_qn core_ip core_in core_qp core_qn switch_core

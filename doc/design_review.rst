@@ -61,12 +61,12 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
      - A start-up bench could time the supply ramp of a dead bias, and an aborted run could keep old measures.
      - minor
      - Each start-up event is measured in its own window, every run checks its stop time and names its own measures, and every .ac, .noise and transient deck checks its supply current.
-     - ``startup`` at every corner. The planted start-up fault that must fail ``bias_startup`` is not built yet and is listed in signoff/pending. Result: the sideband ratio read 71.1, 72.8, 68.4 and 71.5 dB at tt, slow_cold, slow_hot and fast_cold in the full ``signoff run signoff/quadmix.toml`` on the schematic, and the test's tone below the LO reads below -60 dB.0
+     - ``startup`` at every corner. The planted start-up fault that must fail ``bias_startup`` is not built yet and is listed in signoff/pending. Result: start-up took 6.47, 9.29, 7.40 and 5.35 us at tt, slow_cold, slow_hot and fast_cold in the full ``signoff run signoff/quadmix.toml`` of the first cut, on the schematic.
    * - R11
      - The LO buffer power was counted from the switch gates alone.
      - minor
      - The count redone. The switches were later widened from 24 um to 48 um to carry the blocker current (doc/failures.md), and the buffers were scaled with them.
-     - ``power`` at tt. Result: the sideband ratio read 71.1, 72.8, 68.4 and 71.5 dB at tt, slow_cold, slow_hot and fast_cold in the full ``signoff run signoff/quadmix.toml`` on the schematic, and the test's tone below the LO reads below -60 dB.1
+     - ``power`` at tt. Result: 16.57 mW at tt in the full ``signoff run signoff/quadmix.toml`` of the first cut, on the schematic.
    * - S1
      - At 1.08 V a TIA left with both outputs near the supply puts its inputs at 0.65 V, which turns the PMOS pair off, so the channel could latch.
      - serious

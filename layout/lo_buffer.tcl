@@ -38,7 +38,7 @@ proc pin {name layer x1 y1 x2 y2} {
 set columns_list {
     {enable {XNE 1.0 1 en vss enable_bar} {XPE 1.0 1 en vdd enable_bar} enable_bar}
     {hold {XN1E 1.0 1 enable_bar vss first} {XP1E 3.4 8 enable_bar vdd head} ""}
-    {first {XN1 2.0 4 in vss first} {XP1 2.125 8 in head first} first}
+    {first {XN1 2.0 4 in vss first} {XP1 1.375 8 in head first} first}
     {second {XN2 1.7 6 first vss second} {XP2 2.05 12 first vdd second} second}
     {output {XN3 3.3 4 second vss out} {XP3 4.8 8 second vdd out} out}
 }
@@ -113,7 +113,9 @@ foreach column $columns_list {
         identify $device_name
 
         # route each source and drain column
-        # Each run stops inside the column, clear of the gate bar on the far side.
+        # Each run stops inside the column, clear of the gate bar on the far side. A rail column
+        # also gets a short Metal2 tail, which brings the column of a narrow device to the
+        # least Metal2 area.
         set inner_low [expr {min($bottom + 0.3, $top - 0.15)}]
         set inner_high [expr {max($top - 0.3, $bottom + 0.15)}]
         for {set c 0} {$c <= $fingers} {incr c} {
@@ -121,8 +123,10 @@ foreach column $columns_list {
             set net [expr {$c % 2 ? $odd_net : $even_net}]
             if {$net eq "vss"} {
                 rect metal1 [expr {$cx - 0.13}] $rail_half [expr {$cx + 0.13}] $inner_low
+                rect metal2 [expr {$cx - 0.1}] [expr {$bottom - 0.5}] [expr {$cx + 0.1}] $inner_low
             } elseif {$net eq "vdd"} {
                 rect metal1 [expr {$cx - 0.13}] $inner_high [expr {$cx + 0.13}] [expr {$vdd_rail - $rail_half + 0.1}]
+                rect metal2 [expr {$cx - 0.1}] $inner_high [expr {$cx + 0.1}] [expr {$top + 0.5}]
             } else {
                 set tracks [expr {$side eq "n" ? $nmos_tracks : $pmos_tracks}]
                 set ty [track_y $side [dict get $tracks $net]]

@@ -76,6 +76,27 @@ def coefficient(time, signal, frequency):
     return np.trapezoid(signal * phase, time) / span
 
 
+def tone_fit(time, signal, frequency):
+    """Least-squares fit of a + b t + c exp(j w t) + d exp(-j w t) to `signal`, real or complex.
+
+    Returns (c, d). The record may hold part of a period only; a level and a straight drift are fitted
+    with the tone, so a settling tail does not leak into it. For a real signal, c is half the tone's
+    complex amplitude, the same as the projection that `coefficient` gives over whole periods.
+    """
+    if frequency <= 0:
+        raise MeasurementError(f"the tone frequency {frequency:g} Hz is not positive")
+    centre = (time[0] + time[-1]) / 2
+    span = time[-1] - time[0]
+    if span * frequency < 0.25:
+        raise MeasurementError(f"the record of {span:g} s holds less than a quarter period of {frequency:g} Hz")
+    turn = np.exp(2j * np.pi * frequency * time)
+    basis = np.column_stack([np.ones_like(time), (time - centre) / span, turn, np.conj(turn)])
+    solution, _, rank, _ = np.linalg.lstsq(basis.astype(complex), np.asarray(signal, dtype=complex), rcond=None)
+    if rank < 4:
+        raise MeasurementError("the tone fit is singular over this record")
+    return solution[2], solution[3]
+
+
 def sidebands(time, i_out, q_out, frequency):
     """Coefficients of I + jQ at +frequency (wanted) and -frequency (image)."""
     complex_out = i_out + 1j * q_out

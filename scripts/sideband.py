@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from measure import MeasurementError, read_columns, read_number, ratio_db, run_folder, sidebands, window, coefficient
+from measure import MeasurementError, read_columns, read_number, ratio_db, run_folder, tone_fit, window
 
 
 def main(argv=None):
@@ -23,10 +23,10 @@ def main(argv=None):
         raise MeasurementError("the RF amplitude is not positive")
     time, (i_out, q_out) = window(time, [i_out, q_out], arguments.start, arguments.stop)
 
-    # project onto the tone
-    wanted, image = sidebands(time, i_out, q_out, arguments.tone)
-    i_amplitude = 2 * abs(coefficient(time, i_out, arguments.tone))
-    q_amplitude = 2 * abs(coefficient(time, q_out, arguments.tone))
+    # fit the tone, its level and drift
+    wanted, image = tone_fit(time, i_out + 1j * q_out, arguments.tone)
+    i_amplitude = 2 * abs(tone_fit(time, i_out, arguments.tone)[0])
+    q_amplitude = 2 * abs(tone_fit(time, q_out, arguments.tone)[0])
 
     # print figures
     print(f"gain_i_db = {20 * math.log10(i_amplitude / rf_amplitude):.4f}")

@@ -11,7 +11,7 @@ from helpers import write_pairs
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "sideband.py"
 CASES = Path(__file__).resolve().parent / "cases"
 TONE = 300e3
-START, STOP = 1.16667e-6, 4.5e-6
+START, STOP = 0.8e-6, 1.8e-6
 
 
 def run(folder):
@@ -21,10 +21,10 @@ def run(folder):
     return done, {name: float(value) for name, value in figures.items()}
 
 
-def write_run(folder, frequency, i_amplitude, q_amplitude, q_lag_deg, rf_amplitude=0.01):
-    time = np.arange(0, 4.5e-6 + 0.5e-9, 1e-9)
-    i_out = i_amplitude * np.cos(2 * np.pi * frequency * time + 0.3)
-    q_out = q_amplitude * np.cos(2 * np.pi * frequency * time + 0.3 - math.radians(q_lag_deg))
+def write_run(folder, frequency, i_amplitude, q_amplitude, q_lag_deg, rf_amplitude=0.01, level=0.0, drift=0.0):
+    time = np.arange(0, 1.8e-6 + 0.5e-9, 1e-9)
+    i_out = i_amplitude * np.cos(2 * np.pi * frequency * time + 0.3) + level + drift * time
+    q_out = q_amplitude * np.cos(2 * np.pi * frequency * time + 0.3 - math.radians(q_lag_deg)) - level + drift * time
     write_pairs(folder / "baseband.txt", time, i_out, q_out)
     (folder / "rf_amplitude.txt").write_text(f"{rf_amplitude}\n")
 
@@ -37,6 +37,15 @@ def test_tone_above_lo_reads_wanted(tmp_path):
     assert figures["gain_db"] == pytest.approx(14.0, abs=0.05)
     assert figures["gain_i_db"] == pytest.approx(14.0, abs=0.05)
     assert figures["sideband_db"] > 60
+
+
+def test_level_and_drift_do_not_leak_into_the_tone(tmp_path):
+    print("sideband: a third of a period of record with a 40 mV level and a settling drift")
+    write_run(tmp_path, TONE, 0.05012, 0.05012, 90, level=0.04, drift=2e4)
+    done, figures = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["gain_db"] == pytest.approx(14.0, abs=0.05)
+    assert figures["sideband_db"] > 50
 
 
 def test_tone_below_lo_reads_negative(tmp_path):
@@ -91,7 +100,7 @@ def test_garbled_file_fails(tmp_path, case):
 
 def test_short_record_fails(tmp_path):
     print("sideband: a record that ends before the window")
-    time = np.arange(0, 3e-6, 1e-9)
+    time = np.arange(0, 1.5e-6, 1e-9)
     write_pairs(tmp_path / "baseband.txt", time, np.cos(time), np.sin(time))
     (tmp_path / "rf_amplitude.txt").write_text("0.01\n")
     done, figures = run(tmp_path)

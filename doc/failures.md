@@ -25,3 +25,9 @@ Fix attempted: 48 um switches with LO buffers scaled to drive them (attempt 2 of
 The first `iq_mismatch` took the fundamental of the baseband current from one run with 100 uA of DC RF current. It read a worst image rejection of 25.4 dB over 20 seeds, with I/Q sigmas of 0.31 dB and 1.7 degrees, while the gate edges themselves moved by only about 2 ps sigma. Each 48 um switch couples about 35 fC of LO charge into its baseband node per edge, as much as the 27 fC that the test current carries through one window, and under mismatch part of it survives the I+ minus I- difference at f_LO. That current does not follow the RF signal, so it has no bearing on image rejection.
 
 Fix: the deck runs the window transient with +100 uA and with -100 uA, and the script takes half the difference of the two fundamentals, which keeps only what the RF current carries. The worst seed then read 36.4 dB. tests/test_image_rejection.py plants a feedthrough as large as the window current and requires more than 60 dB.
+
+## Extracted core doubled the simulation time
+
+The first extracted switch core came out of Magic with one instance per finger, 272 transistors where the schematic has 17. With PSP evaluation dominating the cost of every Newton iteration, a 0.15 us piece of `power` at tt took 394 s on the extracted core against 172 s on the schematic, with all cores busy.
+
+Fix: `make extracted` merges the parallel fingers of Magic's netlist back into multi-finger instances (scripts/merge_fingers.py), keeping every wiring capacitor and the summed junction areas. The same piece then took 199 s and read the same power within 0.03 mW. signoff simulates the merged netlist, which must still match the schematic and hold Magic's capacitance.
