@@ -31,3 +31,27 @@ Fix: the deck runs the window transient with +100 uA and with -100 uA, and the s
 The first extracted switch core came out of Magic with one instance per finger, 272 transistors where the schematic has 17. With PSP evaluation dominating the cost of every Newton iteration, a 0.15 us piece of `power` at tt took 394 s on the extracted core against 172 s on the schematic, with all cores busy.
 
 Fix: `make extracted` merges the parallel fingers of Magic's netlist back into multi-finger instances (scripts/merge_fingers.py), keeping every wiring capacitor and the summed junction areas. The same piece then took 199 s and read the same power within 0.03 mW. signoff simulates the merged netlist, which must still match the schematic and hold Magic's capacitance.
+
+## Image rejection fell with the sine LO
+
+With the full-swing sine LO of the long benches, `iq_mismatch` read a worst image rejection of 31.8 dB over its 20 seeds at tt, against 36.4 dB with 60 ps trapezoids, and a window gain error sigma of 0.23 dB. The first buffer stage (1.0 and 1.7 um devices) sees the sine's slow edge, so its threshold mismatch turns into duty error. A larger second stage alone changed nothing, and a longer first stage slowed it until the second stage's mismatch took over.
+
+Fix: every bench now takes the same sine LO, and the first stage has eight times its former area. The worst seed then read 37.1 dB, with a window gain error sigma of 0.09 dB.
+
+## Adjacent windows overlapped
+
+With the larger first stage at 50% duty, the gate clocks' 70 to 100 ps edges made adjacent windows conduct together for 12 to 18 ps at a 0.5 V gate level, the I/Q crosstalk that the stacked switches exist to remove. `lo_windows` showed it at tt.
+
+Fix: a weaker first-stage PMOS (11 um behind the enable switch) puts the duty near 47.7%, which leaves a gap of 4.5 to 26 ps over the four corners and the four crossed corners.
+
+## LO buffers ran while disabled
+
+With en low and the LO running, the block drew 2.32 mA at fast_cold and every switch kept commutating; with the LO parked at mid-supply it drew 0.41 mA of shoot-through. Nothing in the buffers looked at en.
+
+Fix: the first stage is a NOR of the LO and the inverted enable, so a disabled buffer holds its gate clock low and no stage conducts from vdd to vss. `disabled` reads at most 1.94 uA over the four corners.
+
+## TIA output folded back under a strong in-band signal
+
+Below about 160 kHz the class-AB network (4 pF, 250 kohm) held each output PMOS at a fixed current, so a large low-frequency input pulled the output down instead of clipping it. `inband_level` read a fall of 467 mV at slow_cold, with the output at -125 mV at the top of the sweep.
+
+Fix: each output PMOS gate sits on a diode fed by a fixed sink less a mirrored copy of its own side's NMOS current, which works at DC. A floating class-AB control pair was tried first and does not fit in 1.08 V. The DC control let the operating point at slow_cold latch with the outputs near the supply and the input pair off, so two steering devices now hand the tail current to the first stage when the inputs rise. A 1 pF filter on the replica node restored the differential margin (67.1 degrees at tt without it).
