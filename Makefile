@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 LAYOUTS := build/layout/switch_core.gds build/layout/lo_buffer.gds
 EXTRACTED := build/extracted/switch_core.merged.spice build/extracted/lo_buffer.merged.spice
 
-.PHONY: all packages test layout extracted pictures mixer bench signoff pending clean
+.PHONY: all packages test layout extracted pictures mixer bench study crossed noise_injection signoff pending clean
 
 all: test extracted mixer
 
@@ -46,6 +46,18 @@ mixer: packages extracted
 # run one bench at one corner, as in make bench BENCH=tia_ac CORNER=slow_cold
 bench: packages extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# run a study bench by hand, as in make study BENCH=core_impedance CORNER=slow_cold
+study: packages extracted
+	signoff sim studies/by_hand.toml $(BENCH) --corner $(CORNER) --out build/studies/$(BENCH)
+
+# check the noise referral with tones injected at one switch and one degeneration half
+noise_injection:
+	$(MAKE) study BENCH=noise_injection CORNER=tt
+
+# run one bench at the crossed corners, as in make crossed BENCH=tia_ac
+crossed: packages extracted
+	signoff sim studies/crossed.toml $(BENCH) --corner slow_cold_high,fast_hot_low,slow_bcs_cold,fast_wcs_cold --out build/crossed/$(BENCH)
 
 # judge every row at every corner
 signoff: packages extracted

@@ -36,27 +36,68 @@ Cload_alone_n alone_out_n 0 2p
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) i(vsupply)
 
 * measure the conversion gain at 300 kHz
-tran 1n 4.5u 0 50p
+* A least-squares fit of DC and the 300 kHz tone over 0.3 of its period replaces whole-period
+* integrals. The fit starts 0.5 us in, four TIA time constants after the tone starts.
+tran 1n 1.5u 0 50p
 let gain_end = time[length(time)-1]
-if gain_end < 4.499e-6
+if gain_end < 1.499e-6
   echo "error: the gain run stopped at $&gain_end s"
 end
-let rf_in = v(rf_p) - v(rf_n)
+let fit_start = 0.5e-6
+let fit_stop = 1.5e-6
+let fit_middle = (fit_start + fit_stop) / 2
 let i_out = v(bb_ip) - v(bb_in)
 let q_out = v(bb_qp) - v(bb_qn)
+let rf_in = v(rf_p) - v(rf_n)
+
+* basis sums at the baseband tone
+let unit = time * 0 + 1
+let base_cosine = cos(2*pi*tone_offset*(time - fit_middle))
+let base_sine = sin(2*pi*tone_offset*(time - fit_middle))
+let base_cc = base_cosine * base_cosine
+let base_cs = base_cosine * base_sine
+let base_ss = base_sine * base_sine
+meas tran s_one integ unit from=$&fit_start to=$&fit_stop
+meas tran s_c integ base_cosine from=$&fit_start to=$&fit_stop
+meas tran s_s integ base_sine from=$&fit_start to=$&fit_stop
+meas tran s_cc integ base_cc from=$&fit_start to=$&fit_stop
+meas tran s_cs integ base_cs from=$&fit_start to=$&fit_stop
+meas tran s_ss integ base_ss from=$&fit_start to=$&fit_stop
+let fit_det = s_one*(s_cc*s_ss - s_cs^2) - s_c*(s_c*s_ss - s_cs*s_s) + s_s*(s_c*s_cs - s_cc*s_s)
+
+* fit the I output
+let i_c = i_out * base_cosine
+let i_s = i_out * base_sine
+meas tran i_sum integ i_out from=$&fit_start to=$&fit_stop
+meas tran i_sum_c integ i_c from=$&fit_start to=$&fit_stop
+meas tran i_sum_s integ i_s from=$&fit_start to=$&fit_stop
+let i_cos = (s_one*(i_sum_c*s_ss - s_cs*i_sum_s) - i_sum*(s_c*s_ss - s_cs*s_s) + s_s*(s_c*i_sum_s - i_sum_c*s_s)) / fit_det
+let i_sin = (s_one*(s_cc*i_sum_s - i_sum_c*s_cs) - s_c*(s_c*i_sum_s - i_sum_c*s_s) + i_sum*(s_c*s_cs - s_cc*s_s)) / fit_det
+
+* fit the Q output
+let q_c = q_out * base_cosine
+let q_s = q_out * base_sine
+meas tran q_sum integ q_out from=$&fit_start to=$&fit_stop
+meas tran q_sum_c integ q_c from=$&fit_start to=$&fit_stop
+meas tran q_sum_s integ q_s from=$&fit_start to=$&fit_stop
+let q_cos = (s_one*(q_sum_c*s_ss - s_cs*q_sum_s) - q_sum*(s_c*s_ss - s_cs*s_s) + s_s*(s_c*q_sum_s - q_sum_c*s_s)) / fit_det
+let q_sin = (s_one*(s_cc*q_sum_s - q_sum_c*s_cs) - s_c*(s_c*q_sum_s - q_sum_c*s_s) + q_sum*(s_c*s_cs - s_cc*s_s)) / fit_det
+
+* wanted sideband of I + jQ
+* With I = A cos(wt + p) and Q = A sin(wt + p), i_cos = q_sin and q_cos = -i_sin.
+let wanted_amp_v = sqrt((i_cos + q_sin)^2 + (q_cos - i_sin)^2) / 2
+let image_amp_v = sqrt((i_cos - q_sin)^2 + (q_cos + i_sin)^2) / 2
+
+* RF amplitude over whole LO periods of the same window
 let rf_sine = rf_in * sin(2*pi*rf_freq*time)
 let rf_cosine = rf_in * cos(2*pi*rf_freq*time)
-let wanted_real = i_out * cos(2*pi*tone_offset*time) + q_out * sin(2*pi*tone_offset*time)
-let wanted_imaginary = q_out * cos(2*pi*tone_offset*time) - i_out * sin(2*pi*tone_offset*time)
-meas tran rf_sine_area integ rf_sine from=1.16667u to=4.5u
-meas tran rf_cosine_area integ rf_cosine from=1.16667u to=4.5u
-meas tran wanted_real_area integ wanted_real from=1.16667u to=4.5u
-meas tran wanted_imaginary_area integ wanted_imaginary from=1.16667u to=4.5u
-let rf_amp_v = 2 * sqrt(rf_sine_area^2 + rf_cosine_area^2) / 3.33333u
-let wanted_amp_v = sqrt(wanted_real_area^2 + wanted_imaginary_area^2) / 3.33333u
+meas tran rf_sine_area integ rf_sine from=$&fit_start to=$&fit_stop
+meas tran rf_cosine_area integ rf_cosine from=$&fit_start to=$&fit_stop
+let rf_amp_v = 2 * sqrt(rf_sine_area^2 + rf_cosine_area^2) / (fit_stop - fit_start)
 let referral_gain = wanted_amp_v / rf_amp_v
 let referral_gain_db = 20 * log10(referral_gain)
-print rf_amp_v referral_gain_db
+let image_db = 20 * log10(image_amp_v / wanted_amp_v)
+print rf_amp_v referral_gain_db image_db
 set referral_gain = "$&referral_gain"
 
 * hold the switches in W0
@@ -70,21 +111,91 @@ if idle_ma < 5
 end
 
 * RF part at the LO frequency
+* Noise and signal are both taken across the I TIA inputs, so their ratio is a ratio of the
+* currents that reach the TIA. The TIA's own devices are left out here: their noise near the LO
+* never reaches the 300 kHz output, and the baseband part counts them at 300 kHz.
 ac lin 1 920e6 920e6
-let rf_transfer = mag((v(xdut.core_rf_p) - v(xdut.core_rf_n)) / (v(rf_p) - v(rf_n)))
+let rf_transfer = mag((v(xdut.core_ip) - v(xdut.core_in)) / (v(rf_p) - v(rf_n)))
 set rf_transfer = "$&rf_transfer"
-noise v(xdut.core_rf_p, xdut.core_rf_n) vrf_p lin 1 920e6 920e6
-let rf_output_nv = onoise_spectrum * 1e9
-set rf_output_nv = "$&rf_output_nv"
+noise v(xdut.core_ip, xdut.core_in) vrf_p lin 1 920e6 920e6 1
+
+* sum the RF-side devices
+* What is left out (the TIA, the LO buffers and the rest of the bias) is printed apart.
+* RF-side sources are translated by the whole 25% window of the I path, pi/2 in voltage.
+let rf_referral = pi / 2 / $rf_transfer * 1e9
+let rf_gm_power = 0
+foreach device onoise_n.xdut.xgm.xmnp.nsg13_lv_nmos onoise_n.xdut.xgm.xmnn.nsg13_lv_nmos onoise_n.xdut.xgm.xmpp.nsg13_lv_pmos onoise_n.xdut.xgm.xmpn.nsg13_lv_pmos onoise_n.xdut.xgm.xrsp.nr1 onoise_n.xdut.xgm.xrsn.nr1 onoise_n.xdut.xgm.xrfp.nr1 onoise_n.xdut.xgm.xrfn.nr1 onoise_n.xdut.xgm.xrlp.nr1 onoise_n.xdut.xgm.xrln.nr1 onoise_n.xdut.xgm.xrgp.nr1 onoise_n.xdut.xgm.xrgn.nr1 onoise_n.xdut.xgm.xmpr.nsg13_lv_pmos onoise_n.xdut.xgm.xrpr.nr1 onoise_n.xdut.xgm.xmpb.nsg13_lv_pmos onoise_n.xdut.xgm.xrpb.nr1 onoise_n.xdut.xgm.xmnb.nsg13_lv_nmos onoise_n.xdut.xgm.xrnb.nr1
+  let rf_gm_power = rf_gm_power + $device^2
+end
+let rf_switch_power = 0
+foreach device onoise_n.xdut.xcore.xp0rf.nsg13_lv_nmos onoise_n.xdut.xcore.xp0bb.nsg13_lv_nmos onoise_n.xdut.xcore.xn0rf.nsg13_lv_nmos onoise_n.xdut.xcore.xn0bb.nsg13_lv_nmos onoise_n.xdut.xcore.xp1rf.nsg13_lv_nmos onoise_n.xdut.xcore.xp1bb.nsg13_lv_nmos onoise_n.xdut.xcore.xn1rf.nsg13_lv_nmos onoise_n.xdut.xcore.xn1bb.nsg13_lv_nmos onoise_n.xdut.xcore.xp2rf.nsg13_lv_nmos onoise_n.xdut.xcore.xp2bb.nsg13_lv_nmos onoise_n.xdut.xcore.xn2rf.nsg13_lv_nmos onoise_n.xdut.xcore.xn2bb.nsg13_lv_nmos onoise_n.xdut.xcore.xp3rf.nsg13_lv_nmos onoise_n.xdut.xcore.xp3bb.nsg13_lv_nmos onoise_n.xdut.xcore.xn3rf.nsg13_lv_nmos onoise_n.xdut.xcore.xn3bb.nsg13_lv_nmos
+  let rf_switch_power = rf_switch_power + $device^2
+end
+let rf_bias_power = 0
+foreach device onoise_n.xdut.xbias.xmp1.nsg13_lv_pmos onoise_n.xdut.xbias.xmp2.nsg13_lv_pmos onoise_n.xdut.xbias.xmn1.nsg13_lv_nmos onoise_n.xdut.xbias.xmn2.nsg13_lv_nmos onoise_n.xdut.xbias.xr1.nr1 onoise_n.xdut.xbias.xmo1.nsg13_lv_nmos onoise_n.xdut.xbias.xms1.nsg13_lv_nmos
+  let rf_bias_power = rf_bias_power + $device^2
+end
+let rf_gm_nv = sqrt(rf_gm_power) * rf_referral
+let rf_switch_nv = sqrt(rf_switch_power) * rf_referral
+let rf_bias_nv = sqrt(rf_bias_power) * rf_referral
+let rf_left_out_nv = sqrt(onoise_spectrum^2 - rf_gm_power - rf_switch_power - rf_bias_power) * rf_referral
+print rf_gm_nv rf_switch_nv rf_bias_nv rf_left_out_nv
+let vn_rf_nv = sqrt(rf_gm_nv^2 + rf_switch_nv^2 + rf_bias_nv^2)
+set vn_rf_nv = "$&vn_rf_nv"
+
+* name the five largest RF-side devices
+let top_nv = vector(5) * 0
+let top_index = vector(5) * 0
+set device_names = ( gm.xmnp gm.xmnn gm.xmpp gm.xmpn gm.xrsp gm.xrsn gm.xrfp gm.xrfn gm.xrlp gm.xrln gm.xrgp gm.xrgn gm.xmpr gm.xrpr gm.xmpb gm.xrpb gm.xmnb gm.xrnb core.xp0rf core.xp0bb core.xn0rf core.xn0bb core.xp1rf core.xp1bb core.xn1rf core.xn1bb core.xp2rf core.xp2bb core.xn2rf core.xn2bb core.xp3rf core.xp3bb core.xn3rf core.xn3bb bias.xmp1 bias.xmp2 bias.xmn1 bias.xmn2 bias.xr1 bias.xmo1 bias.xms1 )
+let number = 0
+foreach device onoise_n.xdut.xgm.xmnp.nsg13_lv_nmos onoise_n.xdut.xgm.xmnn.nsg13_lv_nmos onoise_n.xdut.xgm.xmpp.nsg13_lv_pmos onoise_n.xdut.xgm.xmpn.nsg13_lv_pmos onoise_n.xdut.xgm.xrsp.nr1 onoise_n.xdut.xgm.xrsn.nr1 onoise_n.xdut.xgm.xrfp.nr1 onoise_n.xdut.xgm.xrfn.nr1 onoise_n.xdut.xgm.xrlp.nr1 onoise_n.xdut.xgm.xrln.nr1 onoise_n.xdut.xgm.xrgp.nr1 onoise_n.xdut.xgm.xrgn.nr1 onoise_n.xdut.xgm.xmpr.nsg13_lv_pmos onoise_n.xdut.xgm.xrpr.nr1 onoise_n.xdut.xgm.xmpb.nsg13_lv_pmos onoise_n.xdut.xgm.xrpb.nr1 onoise_n.xdut.xgm.xmnb.nsg13_lv_nmos onoise_n.xdut.xgm.xrnb.nr1 onoise_n.xdut.xcore.xp0rf.nsg13_lv_nmos onoise_n.xdut.xcore.xp0bb.nsg13_lv_nmos onoise_n.xdut.xcore.xn0rf.nsg13_lv_nmos onoise_n.xdut.xcore.xn0bb.nsg13_lv_nmos onoise_n.xdut.xcore.xp1rf.nsg13_lv_nmos onoise_n.xdut.xcore.xp1bb.nsg13_lv_nmos onoise_n.xdut.xcore.xn1rf.nsg13_lv_nmos onoise_n.xdut.xcore.xn1bb.nsg13_lv_nmos onoise_n.xdut.xcore.xp2rf.nsg13_lv_nmos onoise_n.xdut.xcore.xp2bb.nsg13_lv_nmos onoise_n.xdut.xcore.xn2rf.nsg13_lv_nmos onoise_n.xdut.xcore.xn2bb.nsg13_lv_nmos onoise_n.xdut.xcore.xp3rf.nsg13_lv_nmos onoise_n.xdut.xcore.xp3bb.nsg13_lv_nmos onoise_n.xdut.xcore.xn3rf.nsg13_lv_nmos onoise_n.xdut.xcore.xn3bb.nsg13_lv_nmos onoise_n.xdut.xbias.xmp1.nsg13_lv_pmos onoise_n.xdut.xbias.xmp2.nsg13_lv_pmos onoise_n.xdut.xbias.xmn1.nsg13_lv_nmos onoise_n.xdut.xbias.xmn2.nsg13_lv_nmos onoise_n.xdut.xbias.xr1.nr1 onoise_n.xdut.xbias.xmo1.nsg13_lv_nmos onoise_n.xdut.xbias.xms1.nsg13_lv_nmos
+  let number = number + 1
+  let candidate = $device * rf_referral
+  let slot = 0
+  while slot < 5
+    if candidate > top_nv[slot]
+      let move = 4
+      while move > slot
+        let top_nv[move] = top_nv[move-1]
+        let top_index[move] = top_index[move-1]
+        let move = move - 1
+      end
+      let top_nv[slot] = candidate
+      let top_index[slot] = number
+      let slot = 5
+    end
+    let slot = slot + 1
+  end
+end
+let rank = 0
+while rank < 5
+  let which = top_index[rank]
+  let size = top_nv[rank]
+  let place = rank + 1
+  set which = "$&which"
+  echo "RF contributor $&place: $device_names[$which] at $&size nV/rtHz"
+  let rank = rank + 1
+end
 
 * baseband part at 300 kHz
-noise v(alone_out_p, alone_out_n) inorton lin 1 300k 300k
+noise v(alone_out_p, alone_out_n) inorton lin 1 300k 300k 1
 let bb_output_nv = onoise_spectrum * 1e9
 
+* split the baseband part
+let bb_referral = 1e9 / $referral_gain
+let bb_pair_nv = sqrt(onoise_n.xtia_alone.xamp.xpin_p.nsg13_lv_pmos^2 + onoise_n.xtia_alone.xamp.xpin_n.nsg13_lv_pmos^2) * bb_referral
+let bb_pair_thermal_nv = sqrt(onoise_n.xtia_alone.xamp.xpin_p.nsg13_lv_pmos_idid^2 + onoise_n.xtia_alone.xamp.xpin_n.nsg13_lv_pmos_idid^2) * bb_referral
+let bb_pair_flicker_nv = sqrt(bb_pair_nv^2 - bb_pair_thermal_nv^2)
+let bb_feedback_nv = sqrt(onoise_n.xtia_alone.xfeedback.xrf_p.nr1^2 + onoise_n.xtia_alone.xfeedback.xrf_n.nr1^2) * bb_referral
+let bb_return_nv = sqrt(onoise_n.xtia_alone.xfeedback.xrcm_p.nr1^2 + onoise_n.xtia_alone.xfeedback.xrcm_n.nr1^2) * bb_referral
+let bb_load_nv = sqrt(onoise_n.xtia_alone.xamp.xnload_p.nsg13_lv_nmos^2 + onoise_n.xtia_alone.xamp.xnload_n.nsg13_lv_nmos^2) * bb_referral
+let bb_rest_nv = sqrt(bb_output_nv^2 * 1e-18 * bb_referral^2 - bb_pair_nv^2 - bb_feedback_nv^2 - bb_return_nv^2 - bb_load_nv^2)
+print bb_pair_thermal_nv bb_pair_flicker_nv bb_feedback_nv bb_return_nv bb_load_nv bb_rest_nv
+
 * refer both parts to the input
-* RF-side sources are translated by the whole 25% window of the I path, pi/2 in voltage.
-let vn_rf_nv = $rf_output_nv / $rf_transfer * pi / 2
+let vn_rf_nv = $vn_rf_nv
 let vn_bb_nv = bb_output_nv / $referral_gain
 let vn_nv = sqrt(vn_rf_nv^2 + vn_bb_nv^2)
 print bb_output_nv vn_rf_nv vn_bb_nv vn_nv
+rusage
 .endc

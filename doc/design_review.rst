@@ -83,6 +83,81 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
      - Once switch_core and lo_buffer are drawn, each gets its layout key in signoff/quadmix.toml and a configuration of kind analog, and the gain, blocker and model decks must fail when a schematic version of either is loaded.
      - Not built yet: listed in signoff/pending.
 
+Review of the first cut
+-----------------------
+
+The cells and benches of the first landed circuit were reviewed in the same way, with a clean-clone CI run and runs of the review's own. The findings C1 to C12 and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - C1
+     - The blocker loss (1.42 dB at slow_cold) is mostly not the Gm's: the core's RF nodes swing from about 0 to 0.33 V under the blocker, and the loss depends on the blocker's side.
+     - serious
+     - ``blocker`` now prints where the gain goes: the Gm's current into the core at the LO frequency, the core's conversion, the TIA's share, and the peak swings at the RF nodes, the TIA inputs and the outputs. No circuit fix is in place yet.
+     - ``blocker`` at slow_cold, and runs of the same deck with 3 us records. The split read -1.03 dB in the Gm's current into the core (-0.40 dB of the Gm's own compression, measured on the gm block alone into 60 ohm per side, and -0.45 dB of current division, because the core's input impedance for the wanted rose from 85.7-14.1j to 108.7-42.5j ohm under the blocker against a Gm output impedance of 355-505j ohm), -0.45 dB in the core's conversion and 0.00 dB in the TIA. With the blocker 5 MHz below the LO the loss was -0.21 dB. Lowering the TIA input level to 0.4 of the output level (RCM of about 610 ohm) read -1.06 dB but raises the noise estimate to about 4.0 nV/rtHz, so it was not taken. The row stays open in signoff/pending.
+   * - C2
+     - The noise deck counted the closed switches' noise voltage at the RF node in full (47% of the RF part's power).
+     - serious
+     - The RF part of ``noise`` takes noise and signal across the I TIA inputs with the switches held in W0, so the ratio is one of currents, and prints the five largest RF contributors. ``benches/noise_injection.sp`` (``make noise_injection``) checks the referral with tones injected in the LO-running transient.
+     - ``noise`` at tt read 3.89 nV/rtHz (RF part 3.07, baseband part 2.39, referral gain 14.49 dB). The largest RF contributors are the degeneration halves (1.29 each), the feed resistors (0.98 each) and the pair (0.97). ``noise_injection`` at tt: a tone in series with one closed-path switch came out 0.36 dB below the held-phase prediction, and a tone across one degeneration half 0.58 dB below, both within 1 dB.
+   * - C3
+     - At 300 kHz the op-amp pair's flicker noise matches its thermal noise, and RF and RCM add 1.3 nV/rtHz.
+     - minor
+     - Reported, no change. The stretch row (3.0 nV/rtHz) needs about 40% less noise power on both sides, because the RF part alone reads 3.07. A 4000 um input pair lowered the TIA's own output noise by 12% but cut the differential margin to 63.2 degrees.
+     - ``noise`` at tt, baseband contributors referred to the input: pair thermal 1.05, pair flicker 1.38, RF 1.01, RCM 0.82, first-stage loads 0.53, the rest 0.85 nV/rtHz.
+   * - C4
+     - The op-amp bias is PTAT (13.5 uA at slow_cold against 22.3 uA at tt), and the TIA benches' bias floor was lowered to fit it.
+     - minor
+     - Not built yet. A reference of VGS over a resistor stacks two gate-source drops, about 1 V at slow_cold, and read only 10.4 uA there. It is listed in signoff/pending.
+     - TIA supply per TIA with the present bias: 2.65, 1.64, 2.30 and 3.14 mA at tt, slow_cold, slow_hot and fast_cold.
+   * - C5
+     - The TIA benches held the core's baseband impedance at its tt value at every corner.
+     - minor
+     - ``core_impedance`` was run at every corner. ``tia_ac`` and ``tia_loop`` run twice, at the lowest and the highest of those values, and print the same figures both times, so both are judged.
+     - ``core_impedance`` (``make study``) read 983, 1210, 1134 and 888 ohm at tt, slow_cold, slow_hot and fast_cold. The TIA benches use 888 and 1210 ohm.
+   * - C6
+     - The LO windows were measured on 24 um switches only.
+     - serious
+     - ``lo_windows`` prints each gate clock's duty, rise and fall times, and the gap or overlap between adjacent windows at a 0.5 V gate level, below every corner's switch turn-on (0.51 to 0.69 V at 1% of full current). It is the row of the buffer's own configuration and a row of signoff/quadmix.toml on the drawn buffers and core.
+     - See the sign-off results in the README. Before the buffer was drawn, the schematic read gaps of 11.9, 25.8, 24.3 and 4.9 ps at tt, slow_cold, slow_hot and fast_cold, and 4.5 to 26.4 ps at the crossed corners (doc/corners.md).
+   * - C7
+     - The image-rejection bench used 60 ps trapezoids while the long benches use sines; with sines the worst of 20 seeds read 31.8 dB.
+     - serious
+     - Every bench takes the same full-swing sine LO from 50 ohm (3.42 V/ns at mid-supply at 1.2 V). The first buffer stage has eight times its former area.
+     - ``iq_mismatch`` over 20 seeds at tt on the schematic: worst 37.07 dB, window gain error sigma 0.091 dB, phase 0.132 degrees.
+   * - C8
+     - CI stayed green while the noise deck timed out; the function decks took about 24 minutes each.
+     - serious
+     - Shorter records: ``gain`` 1.6 us, ``function`` 1.8 us with a least-squares fit of the tone, its level and a drift, ``power`` 0.5 us, ``blocker`` two 1.6 us runs, ``noise`` a 1.5 us fit. The drawn blocks are simulated with their fingers merged, which halved the time of the extracted core. Every whole-mixer deck ends with ``rusage``.
+     - Partly closed. Each whole-mixer deck still runs at roughly 6 to 10 minutes per microsecond of LO, so ``blocker`` exceeds ten minutes and carries ``minutes = 60``. The per-run times of the full run are in the README.
+   * - C9
+     - R10 and R11 carried R1's result text, and doc/porting.md gave 24 um switches and a 7 mS Gm.
+     - minor
+     - Both corrected.
+     - This document and doc/porting.md.
+   * - C10
+     - The TIA output folded back under a strong in-band signal below about 157 kHz.
+     - serious
+     - Each output PMOS gate sits on a diode fed by a fixed sink less a mirrored copy of its own side's NMOS current, which holds at DC. Steering devices keep the operating point from latching with the inputs high. ``inband_level`` sweeps the core current from the equivalent of -40 to -10 dBm and fails on any fall of the output (row ``tia_inband_level``, at slow_cold).
+     - ``inband_level`` read a fall of 467.5 mV with the old stage at slow_cold and 0 mV with the new one at every corner, on the schematic.
+   * - C11
+     - en did not stop the LO buffers: 2.32 mA disabled with the LO running, 0.41 mA with the LO parked at mid-supply.
+     - moderate
+     - The first buffer stage is a NOR of the LO and the inverted enable, so a disabled buffer holds its switch gates low. ``disabled`` prints the supply current with en low and the LO running (row ``disabled_supply``, at most 10 uA at every corner) and with the LO parked.
+     - ``disabled`` read 1.34, 0.11, 1.94 and 1.31 uA at tt, slow_cold, slow_hot and fast_cold on the schematic, with every gate below 0.02 mV.
+   * - C12
+     - The start-up bench passed a TIA that never starts, and released the forced outputs with the bias off.
+     - moderate
+     - scripts/settle.py checks the settled output band, the input-to-output ratio and the current of the bias, the Gm and each op-amp, and ``startup`` adds a force-and-release with the bias running. A wrong settled state counts as never settling.
+     - ``startup`` settled in 1.14, 1.34, 1.44 and 1.07 us at tt, slow_cold, slow_hot and fast_cold on the schematic. The planted start-up fault (start-up device's drain left open) is a [[fault]] of signoff/quadmix.toml; the bias never starts at slow_cold, while at the other corners it starts without the start-up device, so the fault is caught at slow_cold.
+
 Image-rejection budget
 ----------------------
 
