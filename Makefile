@@ -32,7 +32,7 @@ extracted: $(EXTRACTED)
 
 build/extracted/%.merged.spice: build/layout/%.gds scripts/merge_fingers.py
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@ --schematic cells/$*.spice
 
 # redraw the layout pictures in doc/
 pictures: layout

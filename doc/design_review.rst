@@ -76,12 +76,12 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
      - Skew of both Q clocks widens W0 and W2 and narrows W1 and W3, which is a gain error of tan(45 + d/2), not a phase error, and adds to the TIA gain error.
      - serious
      - ``iq_mismatch`` drives a DC current through the mismatched core and LO buffers, takes the complex fundamentals of W0 - W2 and W3 - W1 from the switch currents, multiplies each by its TIA's complex gain at 300 kHz, and takes the image rejection from their ratio. The budget is redone below.
-     - ``iq_mismatch`` over 20 seeds at tt, and tests/test_image_rejection.py, which reproduces 28.8 dB for 2.5 degrees of skew and 0.25 dB of TIA error of one sign. Result: the worst of 20 seeds read 36.4 dB in the full ``signoff run signoff/quadmix.toml`` on the schematic.
+     - ``iq_mismatch`` over 20 seeds at tt, and tests/test_image_rejection.py, which reproduces 28.8 dB for 2.5 degrees of skew and 0.25 dB of TIA error of one sign. Result: the worst of 20 seeds read 36.4 dB with 60 ps trapezoid LO edges in the full ``signoff run signoff/quadmix.toml`` of the first cut, and 39.3 dB with the sine LO, the larger first buffer stage and the drawn core and buffers in the full ``signoff run signoff/quadmix.toml`` of this revision (see C7).
    * - S3
      - Nothing makes the gain and blocker rows run on the extracted core and LO buffers.
      - serious
-     - Once switch_core and lo_buffer are drawn, each gets its layout key in signoff/quadmix.toml and a configuration of kind analog, and the gain, blocker and model decks must fail when a schematic version of either is loaded.
-     - Not built yet: listed in signoff/pending.
+     - Each drawn block has its layout key and merged extraction in signoff/quadmix.toml and a configuration of kind analog (signoff/switch_core.toml, signoff/lo_buffer.toml). ``gain`` and ``blocker`` read a wiring capacitor that only the extracted core holds, so a run on the schematic core stops with an error. The model deck is not built yet.
+     - ``signoff run`` on signoff/switch_core.toml and signoff/lo_buffer.toml: DRC clean and LVS matched, and the planted swap of two LO gates fails LVS. ``gain`` and ``blocker`` in the full ``signoff run signoff/quadmix.toml`` of this revision ran on the extracted core and buffers.
 
 Review of the first cut
 -----------------------

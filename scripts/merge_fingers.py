@@ -34,8 +34,9 @@ def logical_lines(text):
     return lines
 
 
-def merge(text, models):
+def merge(text, models, names=None):
     """Merge parallel fingers of the given MOS models into one instance with ng fingers."""
+    names = names or {}
     lines = logical_lines(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("the netlist holds no .subckt")
@@ -46,7 +47,7 @@ def merge(text, models):
         words = line.split()
         if not words or not words[0].lower().startswith("x") or len(words) < 6 or words[5] not in models:
             if line.lower().startswith(".ends"):
-                output.extend(emit(groups))
+                output.extend(emit(groups, names))
                 groups.clear()
             output.append(line)
             continue
@@ -79,14 +80,35 @@ def merge(text, models):
     return "\n".join(output) + "\n"
 
 
-def emit(groups):
-    """One instance line for each group of parallel fingers."""
+def schematic_names(text, models):
+    """Instance names of a schematic's MOS devices, keyed by model, drain and source, gate and bulk."""
+    names = {}
+    for line in logical_lines(text):
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[5] not in models:
+            continue
+        name, drain, gate, source, bulk, model = words[:6]
+        length = next((word.split("=", 1)[1] for word in words[6:] if word.lower().startswith("l=")), None)
+        if length is None:
+            raise NetlistError(f"schematic {name}: no l")
+        key = (model, frozenset((drain, source)), gate, bulk, round(parse_value(length) * 1e9))
+        names[key] = None if key in names else name
+    return {key: name for key, name in names.items() if name}
+
+
+def emit(groups, names):
+    """One instance line for each group of parallel fingers, named as in the schematic where it can be."""
     lines = []
+    used = set()
     for (model, drain, gate, source, bulk, width, others), fingers in groups.items():
         count = len(fingers)
         total_width = parse_value(width) * count
         areas = {key: sum(parse_value(parameters.get(key, "0")) for _, parameters in fingers) for key in AREA_KEYS}
-        name = fingers[0][0]
+        length = round(parse_value(dict(others)["l"]) * 1e9)
+        name = names.get((model, frozenset((drain, source)), gate, bulk, length))
+        if name is None or name in used:
+            name = fingers[0][0]
+        used.add(name)
         words = [f"w={total_width:.6g}", f"ng={count}"] + [f"{key}={value}" for key, value in others]
         words += [f"{key}={areas[key]:.6g}" for key in AREA_KEYS]
         lines.append(f"{name} {drain} {gate} {source} {bulk} {model} " + " ".join(words))
@@ -98,6 +120,7 @@ def main(argv=None):
     parser.add_argument("source", help="netlist written by signoff extract")
     parser.add_argument("target", help="netlist to write")
     parser.add_argument("--model", action="append", default=[], help="MOS model to merge (repeatable)")
+    parser.add_argument("--schematic", help="schematic whose instance names the merged devices take, so that probes by name reach them")
     arguments = parser.parse_args(argv)
     models = arguments.model or ["sg13_lv_nmos", "sg13_lv_pmos"]
 
@@ -108,12 +131,21 @@ def main(argv=None):
             text = handle.read()
     except OSError as error:
         raise NetlistError(f"{arguments.source}: {error.strerror}") from None
-    merged = merge(text, models)
+    names = {}
+    if arguments.schematic:
+        try:
+            with open(arguments.schematic) as handle:
+                names = schematic_names(handle.read(), models)
+        except OSError as error:
+            raise NetlistError(f"{arguments.schematic}: {error.strerror}") from None
+    merged = merge(text, models, names)
     before = sum(1 for line in logical_lines(text) if line.split()[:1] and line.split()[0].lower().startswith("x"))
     after = sum(1 for line in merged.splitlines() if line.split()[:1] and line.split()[0].lower().startswith("x"))
     with open(arguments.target, "w") as handle:
         handle.write(merged)
-    print(f"merge_fingers: {before} instances became {after}, written to {arguments.target}", file=sys.stderr)
+    named = sum(1 for line in merged.splitlines() if line.split()[:1] and line.split()[0] in names.values())
+    print(f"merge_fingers: {before} instances became {after}, {named} named as in the schematic, written to {arguments.target}",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -65,3 +65,12 @@ def test_garbled_parameter_fails(tmp_path):
     source.write_text((CASES / "fingers_extracted.spice").read_text().replace("w=3u l=0.13u pre_layout=0\nX2", "w=3x2 l=0.13u pre_layout=0\nX2"))
     done = run(source, tmp_path / "merged.spice")
     assert done.returncode != 0 and "not a SPICE number" in done.stderr
+
+
+def test_merged_devices_take_schematic_names(tmp_path):
+    print("merge_fingers: merged devices named as in the schematic, the odd finger keeps its own name")
+    done = subprocess.run([sys.executable, SCRIPT, str(CASES / "fingers_extracted.spice"), str(tmp_path / "merged.spice"),
+                           "--schematic", str(CASES / "fingers_schematic.spice")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    names = sorted(line.split()[0] for line in (tmp_path / "merged.spice").read_text().splitlines() if line.startswith("X"))
+    assert names == ["X5", "XSWITCH_A", "XSWITCH_B"]
