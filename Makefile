@@ -23,7 +23,7 @@ test: packages
 # draw the layouts from their Magic scripts
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	$(MAGIC) $< $@
 
 # extract each drawn block and merge its parallel fingers

@@ -7,31 +7,8 @@
 # bridge, fed from the riser on its left. The output riser ends on the right edge, where the
 # buffer meets the core's LO pin.
 
-# work in the output folder so that Magic's own files stay out of the sources
-set output [lindex $argv end]
-if {![string match *.gds $output]} {
-    set output build/layout/lo_buffer.gds
-}
-set output [file normalize $output]
-file mkdir [file dirname $output]
-cd [file dirname $output]
-
-# draw a rectangle in microns
-proc rect {layer x1 y1 x2 y2} {
-    set left [expr {min($x1, $x2)}]
-    set right [expr {max($x1, $x2)}]
-    set bottom [expr {min($y1, $y2)}]
-    set top [expr {max($y1, $y2)}]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-# label a port on metal
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [file normalize [info script]]] drawing.tcl]
+set output [enter_output_folder lo_buffer]
 
 # Columns from input to output. Each device is: name, finger width, fingers, and the nets of its
 # gate, even columns and odd columns. Output is the net that the column's riser carries.

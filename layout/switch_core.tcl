@@ -7,31 +7,8 @@
 # The four LO lines run in a channel above the upper row and below the lower row, all of one
 # length, and the RF and baseband lines share the channel between the rows.
 
-# work in the output folder so that Magic's own files stay out of the sources
-set output [lindex $argv end]
-if {![string match *.gds $output]} {
-    set output build/layout/switch_core.gds
-}
-set output [file normalize $output]
-file mkdir [file dirname $output]
-cd [file dirname $output]
-
-# draw a rectangle in microns
-proc rect {layer x1 y1 x2 y2} {
-    set left [expr {min($x1, $x2)}]
-    set right [expr {max($x1, $x2)}]
-    set bottom [expr {min($y1, $y2)}]
-    set top [expr {max($y1, $y2)}]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-# label a port on metal
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [file normalize [info script]]] drawing.tcl]
+set output [enter_output_folder switch_core]
 
 # make the devices
 set switch [magic::gencell_makecell sg13g2::sg13_lv_nmos w 3 l 0.13 nf 16 conn_gates 1]
