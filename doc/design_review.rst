@@ -26,7 +26,7 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
      - A +1 dBm Gm alone costs 0.92 dB under the -12 dBm blocker.
      - serious
      - Gm IIP3 of at least +3.5 dBm at slow_cold, leaving 0.5 dB to the Gm.
-     - ``blocker`` at slow_cold. The model's gm-only fit is not built yet and is listed in signoff/pending. Result: open. The gain fell by 1.42 dB at slow_cold in the full ``signoff run signoff/quadmix.toml`` on the schematic (13.71 dB to 12.29 dB), with 48 um switches. It is listed in signoff/pending as attempt 2 of 3.
+     - ``blocker`` at slow_cold. The model's gm-only fit is not built yet and is listed in signoff/pending. Result: open. The gain fell by 1.42 dB at slow_cold in the full ``signoff run signoff/quadmix.toml`` on the schematic (13.71 dB to 12.29 dB), with 48 um switches. In the full ``signoff run signoff/quadmix.toml`` of this revision, on the extracted core and buffers, it read -1.33 dB (13.52 dB to 12.20 dB). It stays in signoff/pending after its third recorded attempt (C1).
    * - R4
      - A class-A TIA output clips under the blocker and leaves about 40 degrees of margin.
      - serious
@@ -41,7 +41,7 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
      - The noise budget left out the Gm's current feed and mixed conventions.
      - serious
      - The feed is counted at its 4kT·I/V floor, and one convention holds: the I output's noise over its own conversion gain, with RF-side sources translated by pi/2 in voltage.
-     - ``noise`` at tt, which prints its RF and baseband parts apart (vn_rf_nv, vn_bb_nv). Result: open. 4.82 nV/rtHz at tt in the full ``signoff run signoff/quadmix.toml`` on the schematic, of which the RF side gives 4.22 and the baseband side 2.33. It is listed in signoff/pending as attempt 1 of 3.
+     - ``noise`` at tt, which prints its RF and baseband parts apart (vn_rf_nv, vn_bb_nv). Result: 4.82 nV/rtHz at tt in the full ``signoff run signoff/quadmix.toml`` of the first cut, when the RF part counted the switches' noise voltage in full. With the RF part referred by current (C2), 3.90 nV/rtHz in the clean-clone ``.ci/run`` of this revision, of which the RF side gives 3.07 and the baseband side 2.41. Met, with 2.4% to spare.
    * - R7
      - A held noise deck refers its output through a gain that the held circuit does not have, and shows the TIA an open source at 300 kHz.
      - serious
@@ -101,12 +101,12 @@ The cells and benches of the first landed circuit were reviewed in the same way,
      - The blocker loss (1.42 dB at slow_cold) is mostly not the Gm's: the core's RF nodes swing from about 0 to 0.33 V under the blocker, and the loss depends on the blocker's side.
      - serious
      - ``blocker`` now prints where the gain goes: the Gm's current into the core at the LO frequency, the core's conversion, the TIA's share, and the peak swings at the RF nodes, the TIA inputs and the outputs. No circuit fix is in place yet.
-     - ``blocker`` at slow_cold, and runs of the same deck with 3 us records. The split read -1.03 dB in the Gm's current into the core (-0.40 dB of the Gm's own compression, measured on the gm block alone into 60 ohm per side, and -0.45 dB of current division, because the core's input impedance for the wanted rose from 85.7-14.1j to 108.7-42.5j ohm under the blocker against a Gm output impedance of 355-505j ohm), -0.45 dB in the core's conversion and 0.00 dB in the TIA. With the blocker 5 MHz below the LO the loss was -0.21 dB. Lowering the TIA input level to 0.4 of the output level (RCM of about 610 ohm) read -1.06 dB but raises the noise estimate to about 4.0 nV/rtHz, so it was not taken. The row stays open in signoff/pending.
+     - ``blocker`` at slow_cold. In the clean-clone ``.ci/run`` of this revision, on the extracted core and buffers, it read -1.33 dB, split into -0.97 dB in the Gm's current into the core, -0.35 dB in the core's conversion and -0.01 dB in the TIA. Earlier runs of the same deck with 3 us records on the schematic core read -1.03 dB in the Gm's current into the core (-0.40 dB of the Gm's own compression, measured on the gm block alone into 60 ohm per side, and -0.45 dB of current division, because the core's input impedance for the wanted rose from 85.7-14.1j to 108.7-42.5j ohm under the blocker against a Gm output impedance of 355-505j ohm), -0.45 dB in the core's conversion and 0.00 dB in the TIA. With the blocker 5 MHz below the LO the loss was -0.21 dB. Lowering the TIA input level to 0.4 of the output level (RCM of about 610 ohm) read -1.06 dB but raises the noise estimate to about 4.0 nV/rtHz, so it was not taken. The row stays open in signoff/pending.
    * - C2
      - The noise deck counted the closed switches' noise voltage at the RF node in full (47% of the RF part's power).
      - serious
      - The RF part of ``noise`` takes noise and signal across the I TIA inputs with the switches held in W0, so the ratio is one of currents, and prints the five largest RF contributors. ``benches/noise_injection.sp`` (``make noise_injection``) checks the referral with tones injected in the LO-running transient.
-     - ``noise`` at tt read 3.89 nV/rtHz (RF part 3.07, baseband part 2.39, referral gain 14.49 dB). The largest RF contributors are the degeneration halves (1.29 each), the feed resistors (0.98 each) and the pair (0.97). ``noise_injection`` at tt: a tone in series with one closed-path switch came out 0.36 dB below the held-phase prediction, and a tone across one degeneration half 0.58 dB below, both within 1 dB.
+     - ``noise`` at tt read 3.90 nV/rtHz in the clean-clone ``.ci/run`` of this revision, on the extracted core and buffers (RF part 3.07, baseband part 2.41, referral gain 14.40 dB). The largest RF contributors are the degeneration halves (1.29 each), the feed resistors (0.98 each) and the pair (0.97). ``noise_injection`` at tt: a tone in series with one closed-path switch came out 0.36 dB below the held-phase prediction, and a tone across one degeneration half 0.58 dB below, both within 1 dB.
    * - C3
      - At 300 kHz the op-amp pair's flicker noise matches its thermal noise, and RF and RCM add 1.3 nV/rtHz.
      - minor
@@ -136,7 +136,7 @@ The cells and benches of the first landed circuit were reviewed in the same way,
      - CI stayed green while the noise deck timed out; the function decks took about 24 minutes each.
      - serious
      - Shorter records: ``gain`` 1.6 us, ``function`` 1.8 us with a least-squares fit of the tone, its level and a drift, ``power`` 0.5 us, ``blocker`` two 1.6 us runs, ``noise`` a 1.5 us fit. The drawn blocks are simulated with their fingers merged, which halved the time of the extracted core. Every whole-mixer deck ends with ``rusage``.
-     - Partly closed. Each whole-mixer deck still runs at roughly 6 to 10 minutes per microsecond of LO, so ``blocker`` exceeds ten minutes and carries ``minutes = 60``. The per-run times of the full run are in the README.
+     - Partly closed. Each whole-mixer deck still runs at roughly 11 to 18 minutes per microsecond of LO with every core busy, so ``gain``, ``function``, ``noise`` and ``blocker`` take 17 to 40 minutes and carry ``minutes = 60``. The per-run times of the clean-clone run are in the README, and the item stays in signoff/pending as deck_time.
    * - C9
      - R10 and R11 carried R1's result text, and doc/porting.md gave 24 um switches and a 7 mS Gm.
      - minor
@@ -193,6 +193,15 @@ The architecture is the plan's. These sizes and levels differ from it, and later
    * - Op-amp output clamps
      - none
      - An NMOS from each output to vss, gated by the opposite input, for S1.
+   * - Op-amp output stage
+     - class AB through a coupling capacitor
+     - Each output PMOS gate sits on a diode fed by a fixed sink less a mirrored copy of its own side's NMOS current, so the class-AB action holds at DC (C10). Two steering devices keep the operating point from latching with the inputs high.
+   * - LO buffer
+     - three tapered inverters
+     - The first stage is a NOR with the inverted enable (C11), sized for matching under the sine LO (C7), with a PMOS weak enough to put the duty near 48% (C6). An enable inverter is added.
+   * - LO source in the benches
+     - sines in long decks, 60 ps trapezoids in short ones
+     - Full-swing sines from 50 ohm in every bench (C7).
    * - Bias bleeder
      - none
      - none. A bleeder tried in the first cut made a half-started state stable at slow_cold (doc/failures.md).

@@ -9,79 +9,126 @@ mbaza-quadmix is the receive down-converter of a 920 MHz IEEE 802.15.4g SUN OFDM
  en ─► bias ─► gm, tia (I), tia (Q)
 ```
 
-Every block is a hand-written SPICE subcircuit in cells/, with the reason for each size beside the device. The block is not drawn yet, so every figure below is from the schematic with estimated wire loads.
+Every block is a hand-written SPICE subcircuit in cells/, with the reason for each size beside the device. The switch core and the LO buffer are also drawn, by the Magic scripts in layout/, and every bench of the whole mixer simulates their extracted netlists. The Gm, the bias and the TIAs stay schematic, with estimated wire loads.
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
 | rf_p, rf_n | input | RF from the LNA, AC coupled inside |
-| lo_ip, lo_in, lo_qp, lo_qn | input | quadrature LO, 50% duty, 0 to vdd, Q lagging I by 90 degrees |
+| lo_ip, lo_in, lo_qp, lo_qn | input | quadrature LO from 50 ohm, a full-swing sine from 0 to vdd with Q lagging I by 90 degrees, 3.42 V/ns at a buffer input at mid-supply at 1.2 V (3.11 at 1.08 V, 3.73 at 1.32 V) |
 | bb_ip, bb_in, bb_qp, bb_qn | output | I and Q baseband, for a load of 2 pF each |
-| en | input | high runs the block; low removes every bias current |
+| en | input | high runs the block, low removes every bias current and holds every switch gate low |
 | vdd, vss | supply | 1.08 to 1.32 V, -20 to 85 C |
 
-The LO buffers invert, so the gate clock of the I+ switches comes from lo_in, and so on for each phase.
+The LO buffers invert, so the gate clock of the I+ switches comes from lo_in, and so on for each phase. The buffers' first stage sets the duty cycle from the sine's mid-supply crossing, so an LO with slower edges or another shape moves the window gaps that `lo_windows` reports.
 
 ## Results
 
-Every figure below comes from one full run of `signoff run signoff/quadmix.toml`, on the schematic with estimated wire loads. None is from an extracted layout or from the model yet. That run ended SIGNOFF OPEN: every row it missed is in signoff/pending.
+The figures below come from the clean-clone `.ci/run` of this revision, with an empty HOME, which ran `signoff run` on every configuration in signoff/. It ended SIGNOFF OPEN for signoff/quadmix.toml, every row it missed being in signoff/pending, and SIGNOFF PASS for signoff/switch_core.toml and signoff/lo_buffer.toml. Every bench that holds the core or the buffers (gain, blocker, function, power, noise, disabled, startup, lo_windows, iq_mismatch) simulates the extracted switch core and LO buffers, with the Gm, bias and TIAs as schematic. The TIA and in-band benches are schematic. None is from the model yet. An earlier full `signoff run signoff/quadmix.toml` read the same values wherever it finished, but stopped `noise` and `function` at fast_cold at signoff's 30-minute limit, so the long decks now carry a longer time-out.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
-| conversion gain | 12 to 16 dB | 14.67 | 13.71 | 13.85 | 15.09 | met |
-| blocker desense | at least -1 dB | | -1.42 | | | open |
-| image rejection, worst of 20 seeds | at least 30 dB | 36.4 | | | | met |
-| TIA bandwidth | 0.9 to 1.8 MHz | 1.304 | 1.084 | 1.086 | 1.611 | met |
-| input-referred noise at 300 kHz (.noise estimate) | at most 4.0 nV/rtHz | 4.82 | | | | open |
-| power | at most 18 mW | 16.57 | | | | met |
-| function gain at 300 kHz offset | 12 to 16 dB | 14.47 | | | | met |
-| function sideband ratio | at least 30 dB | 71.1 | 72.8 | 68.4 | 71.5 | met |
-| TIA differential phase margin | at least 60 deg | 78.6 | 77.9 | 81.6 | 73.2 | met |
-| TIA common-mode phase margin | at least 45 deg | 75.1 | 76.5 | 80.5 | 73.4 | met |
-| bias start-up | at most 20 us | 6.47 | 9.29 | 7.40 | 5.35 | met |
+| conversion gain | 12 to 16 dB | 14.61 | 13.52 | 13.63 | 15.08 | met |
+| blocker desense | at least -1 dB | | -1.33 | | | open, three attempts |
+| image rejection, worst of 20 seeds | at least 30 dB | 39.3 | | | | met |
+| TIA bandwidth, 888 / 1210 ohm source | 0.9 to 1.8 MHz | 1.269 / 1.275 | 1.051 / 1.057 | 1.037 / 1.043 | 1.578 / 1.584 | met |
+| input-referred noise at 300 kHz (.noise estimate) | at most 4.0 nV/rtHz | 3.90 | | | | met |
+| power | at most 18 mW | 16.91 | | | | met |
+| function gain at 300 kHz offset | 12 to 16 dB | 14.46 | | | | met |
+| function sideband ratio | at least 30 dB | 53.6 | 47.1 | 44.1 | 60.3 | met |
+| TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | 78.1 / 76.4 | 77.5 / 75.4 | 80.0 / 77.8 | 75.6 / 74.2 | met |
+| TIA common-mode phase margin | at least 45 deg | 71.8 | 73.1 | 78.1 | 70.4 | met |
+| bias start-up | at most 20 us | 1.14 | 1.34 | 1.44 | 1.07 | met |
 | model gain agreement | at most 0.5 dB | | | | | not built |
 | model IIP3 | at least -4 dBm | | | | | not built |
 
-The stretch rows are not met: the noise stretch (3.0 nV/rtHz) reads 4.82, and the model IIP3 stretch (0 dBm) waits for the model. The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis.
+The design adds rows of its own, in the same configuration and in the drawn blocks' configurations:
+
+| row | limit | tt | slow_cold | slow_hot | fast_cold | status |
+|---|---|---|---|---|---|---|
+| LO window gap, drawn buffers and core | at least 0 ps | 10.75 | 24.71 | 23.28 | 4.14 | met |
+| disabled supply, LO running | at most 10 uA | 1.38 | 0.18 | 1.98 | 1.35 | met |
+| TIA in-band level fall | at most 5 mV | | 0 | | | met |
+| path resistance, drawn core (signoff/switch_core.toml) | at most 70 ohm | 38.7 | 64.7 | 66.7 | 28.0 | met |
+| window gap, drawn buffer with the schematic core as load (signoff/lo_buffer.toml) | at least 0 ps | 15.20 | 33.61 | 31.66 | 6.13 | met |
+
+The drawn buffer reads wider gaps with the schematic core as its load, because that core has none of the LO lines' wiring capacitance. The row on the drawn buffers and core together is the one that holds for the product.
+
+The blocker row splits at slow_cold into -0.97 dB in the Gm's current into the core, -0.35 dB in the core's conversion and -0.01 dB in the TIA. The stretch rows are not met: the noise stretch (3.0 nV/rtHz) reads 3.90 (RF part 3.07, baseband part 2.41), and the model IIP3 stretch (0 dBm) waits for the model. The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis, and its RF part is referred by the current that each source drives into the TIA inputs. The crossed corners are in doc/corners.md.
+
+## Layout
+
+The switch core and the LO buffer are drawn by layout/switch_core.tcl and layout/lo_buffer.tcl, which place the kit's Magic device generators and wire them by hand. `make layout` writes the GDS files into build/layout/, and `make extracted` extracts them through `signoff extract` and merges each device's parallel fingers into one multi-finger instance (scripts/merge_fingers.py), because Magic writes one instance per finger and that doubled the time of every whole-mixer deck.
+
+![switch core](doc/switch_core.png)
+
+The core's 16 switches, 48 um each in 16 fingers, stand in two rows with a dummy at each row end. The upper row holds the RF+ paths in window order W0 W1 W3 W2 and the lower row the RF- paths in order W2 W3 W1 W0, so the I windows (W0, W2) and the Q windows (W1, W3) share one centre in both directions. Every path is an RF-side switch beside its baseband-side switch, joined by one strap. The four LO lines run the full length above and below the rows on Metal4 and join on Metal5 at the left edge, where the buffers meet them. Each LO line drives two RF-side and two baseband-side gates. The RF and baseband lines share the channel between the rows.
+
+![LO buffer](doc/lo_buffer.png)
+
+One LO buffer layout serves all four phases. Its columns are, from the left, the enable inverter, the NOR's enable devices, the NOR's LO devices, the second stage and the output stage. The output leaves on Metal3 at the right edge.
+
+| block | configuration | row of its own | area |
+|---|---|---|---|
+| switch_core | signoff/switch_core.toml | path on-resistance at 1 mA, at most 70 ohm | 1777 um² |
+| lo_buffer | signoff/lo_buffer.toml | least gap between adjacent windows, at least 0 ps | 411 um² |
+
+DRC runs the kit's KLayout rules except density and antennas, and LVS runs Magic and netgen. signoff/switch_core.toml also holds a planted fault, two LO gates swapped in the drawn core, which LVS must refuse.
 
 ## Running it
 
-You need `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. You also need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with pip.
+You need `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. You also need ngspice 45, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with pip.
 
-Two commands cover a new machine. The first installs the Python packages and runs the whole mixer at the typical corner, printing its gain, sideband ratio and power. The second installs the same packages and runs the measurement tests.
+Two commands cover a new machine. The first installs the Python packages, draws and extracts the layouts, and runs the whole mixer at the typical corner, printing its gain, sideband ratio and power. The second installs the same packages and runs the measurement tests.
 
 ```
 make mixer
 make test
 ```
 
-`make bench BENCH=tia_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs every row at every corner it is judged at. `.ci/run` is what CI runs: it installs what it needs, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make bench BENCH=tia_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs every row at every corner it is judged at. `make crossed BENCH=tia_ac` runs a bench at the crossed corners of doc/corners.md, `make study BENCH=core_impedance CORNER=tt` runs a bench that CI does not run, and `make noise_injection` checks the noise referral. `make pictures` redraws the layout pictures in doc/. `.ci/run` is what CI runs: it installs what it needs, runs `make test`, draws and extracts the layouts, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 ## Benches
 
 | bench | what it measures | corners |
 |---|---|---|
-| gain | conversion gain at the LO frequency from settled I and Q levels, with the RF phase stepped by 180 degrees | all |
-| blocker | change of that gain under a -12 dBm available blocker 5 MHz above the LO | slow_cold |
-| function | gain and sideband ratio of I + jQ for a tone 300 kHz above the LO | all |
+| gain | conversion gain at the LO frequency from settled I and Q levels, with the RF phase stepped by 180 degrees, which stops on a schematic core | all |
+| blocker | change of that gain under a -12 dBm available blocker 5 MHz above the LO, with the Gm, core and TIA shares and the peak swings, which stops on a schematic core | slow_cold |
+| function | gain and sideband ratio of I + jQ for a tone 300 kHz above the LO, from a least-squares fit of the tone, its level and a drift | all |
 | iq_mismatch | image rejection from the mismatched LO path and TIA gains, 20 seeds | tt |
-| tia_ac | TIA -3 dB bandwidth, driven through the core's baseband impedance | all |
-| tia_loop | differential and common-mode loop phase margins | all |
-| noise | input-referred noise at 300 kHz, an estimate from .noise with the switches held in W0 | tt |
+| tia_ac | TIA -3 dB bandwidth, driven through the core's lowest and highest baseband resistance | all |
+| tia_loop | differential and common-mode loop phase margins, with both source resistances | all |
+| inband_level | largest fall of the TIA output over a DC sweep of the core current from the equivalent of -40 to -10 dBm | slow_cold |
+| noise | input-referred noise at 300 kHz, an estimate from .noise with the switches held in W0, the RF part referred by the current it drives into the TIA inputs | tt |
 | power | supply power with the LO running | tt |
-| startup | bias and output settling after a supply ramp and after enable returns with the outputs held high | all |
+| disabled | supply current with en low and the LO running, and with the LO parked at mid-supply | all |
+| lo_windows | gate duty, edges and the gaps between adjacent windows, on the buffers and core alone | all |
+| startup | bias and output settling after a supply ramp, after enable returns with the outputs held high, and after the outputs are forced high and released with the bias running, with each block's current and the settled levels checked | all |
+| path_resistance | on-resistance of a closed path of the drawn core | all |
 | core_impedance | the core's baseband impedance with the LO running, which benches/parts/core_source.sp holds | by hand |
+| noise_injection | tones injected at one switch and one degeneration half against the .noise referral | by hand |
 
-Every bench is a plain ngspice deck in benches/. The LO comes from 50 ohm sources (full-swing sines in the long decks, 60 ps trapezoids in `iq_mismatch`), RF from a 100 ohm differential source, and each output carries 2 pF. Decks that need more than ngspice's measures hand their records to the scripts in scripts/, which tests/ covers.
+Every bench is a plain ngspice deck in benches/. The LO comes from 50 ohm sources as full-swing sines, RF from a 100 ohm differential source, and each output carries 2 pF. Decks that need more than ngspice's measures hand their records to the scripts in scripts/, which tests/ covers.
 
 ## Simulation time
 
-The first long bench, `gain` at tt on the first cut with 24 um switches (`signoff sim`), ran 143,518 time points in 368 s, about 390 time points per second, with gear integration at reltol 1e-3 and other simulations sharing the machine. The full sign-off run that made the results above took 1195 s (20 minutes) of wall time on 8 cores, and `.ci/run` on a clean clone with an empty HOME took 1250 s, with the same figures. The longest single job is `blocker` at slow_cold, two 3 us runs.
+A whole-mixer transient costs about 2.5 ms per Newton iteration, most of it in the PSP model, and needs about 45 accepted time points per LO period at reltol 1e-3 with gear integration. With every core busy, the clean-clone run took these times for its longest decks, read from each run's `rusage`:
+
+| deck | simulated time | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| gain | 1.6 us | 1372 s | 1154 s | 1037 s | 1741 s |
+| function | 1.8 us | 1549 s | 1341 s | 1213 s | 1893 s |
+| blocker | 2 x 1.6 us | | 2415 s | | |
+| noise | 1.5 us and the held .noise | 1877 s | | | |
+| power | 0.5 us | 420 s | | | |
+
+signoff stops a run at 30 minutes, so gain, function, blocker and noise carry `minutes = 60` in signoff/quadmix.toml. Every other deck takes a few minutes or less. The clean-clone `.ci/run` with an empty HOME took 54 minutes of wall time on 8 cores (301 CPU-minutes), most of it in signoff/quadmix.toml (51 minutes of spec and 53 s for the planted start-up fault). Gear at reltol 2e-3 took 25% fewer iterations on `gain` at tt and read 0.044 dB lower, and trapezoidal integration 35% fewer and 0.007 dB different, but neither was tried at the other corners, so both decks keep gear at 1e-3.
 
 ## Documents
 
-- doc/design_review.rst: the review of the plan, its findings and the runs that cover them.
+- doc/design_review.rst: the review of the plan and of the first cut, its findings and the runs that cover them.
+- doc/corners.md: the crossed corners and what each block read there.
 - doc/porting.md: what changed from the 0.18 um, 1.8 V design and why.
 - doc/failures.md: design failures met on the way, with their causes and fixes.
 - signoff/pending: every row, cell and fault not met or not built yet, with its reason and best figure.

@@ -9,7 +9,7 @@ The four locked corners put slow devices with low supply and weak passives, and 
 | slow_bcs_cold | ss | 1.08 V | -20 C | bcs |
 | fast_wcs_cold | ff | 1.32 V | -20 C | wcs |
 
-Every figure below is from the schematic of its block, except the switch core's, which is from its extracted layout. The locked corners are shown beside them for comparison where the same bench was run there.
+Every figure below is from the schematic of its block, except the switch core's, which is from its extracted layout, and the start-up figures, which come from the whole block with the drawn core and buffers extracted. The locked corners are shown beside them for comparison where the same bench was run there.
 
 ## Results
 
@@ -18,6 +18,7 @@ Every figure below is from the schematic of its block, except the switch core's,
 | opamp (TIA) | `tia_ac` f3db_mhz, 888 / 1210 ohm source | 0.9 to 1.8 MHz | 1.055 / 1.061 | 1.586 / 1.586 | 1.569 / 1.577 | 1.058 / 1.063 |
 | lo_buffer | `lo_windows` window_gap_ps | at least 0 | 7.87 | 10.89 | 26.40 | 4.48 |
 | switch_core | `path_resistance` path_ron_ohm | at most 70 ohm | 31.2 | 49.4 | 64.7 | 28.0 |
+| bias (whole block) | `startup` settle_us, no fault at any event | at most 20 us | 1.19 | 1.21 | 1.23 | 1.10 |
 | gm | Gm alone into 60 ohm per side, mS | none | 6.55 | 6.97 | 6.76 | 6.68 |
 | gm | gain change of the Gm alone under the blocker, dB | none | -0.28 | -0.31 | -0.35 | -0.24 |
 
@@ -30,4 +31,4 @@ Nothing failed at the crossed corners with the cells as they stand. Two figures 
 - The TIA bandwidth read 1.798 MHz (limit 1.8) at fast_hot_low with the first class-AB output stage. The new output stage reads 1.586 MHz there.
 - At fast_hot_low the TIA output level is 0.205 V, just above the 0.2 V floor that the TIA benches check. It follows the op-amp bias, which is PTAT, and is listed in signoff/pending with that bias.
 
-The start-up bench was not run at the crossed corners.
+The conversion gain and blocker benches were not run at the crossed corners, because each takes 20 to 40 minutes; the Gm's own figures above stand in for its block.
