@@ -3,13 +3,13 @@ Gain change under a 5 MHz blocker
 .include parts/rig.sp
 .include parts/lo_running.sp
 
-* wanted tone at the LO frequency, -40 dBm available, phase stepped by 180 degrees
-* The step falls on a whole number of LO periods, at a zero crossing.
+* wanted tone at the LO frequency, -40 dBm available
+* The tone starts at 0.5 us, on a whole number of LO periods at a zero crossing, once the
+* blocker's own start has settled.
 .param rf_amp=8.944m
-.param step_time=0.8u
-.csparam step_time={step_time}
-Brf_p rf_mid_p 0 v = {rf_amp/2} * sin(2*pi*{lo_freq}*time) * (time < {step_time} ? 1 : -1)
-Brf_n rf_mid_n 0 v = {-rf_amp/2} * sin(2*pi*{lo_freq}*time) * (time < {step_time} ? 1 : -1)
+.param tone_start=0.5u
+Brf_p rf_mid_p 0 v = {rf_amp/2} * sin(2*pi*{lo_freq}*time) * (time < {tone_start} ? 0 : 1)
+Brf_n rf_mid_n 0 v = {-rf_amp/2} * sin(2*pi*{lo_freq}*time) * (time < {tone_start} ? 0 : 1)
 
 * blocker 5 MHz from the LO
 * 0.2245 V peak differential is -12 dBm available from 100 ohm into a high-impedance input.
@@ -32,65 +32,77 @@ save v(xdut.core_ip) v(xdut.core_in) v(xdut.core_qp) v(xdut.core_qn)
 save v(xdut.core_rf_p) v(xdut.core_rf_n)
 save @r.xdut.xgm.xccp.r1[i] @r.xdut.xgm.xccn.r1[i]
 
-* windows
-* Each window holds one blocker period (200 ns, 184 LO periods), so the blocker's beat and its
-* harmonics average out. The first ends at the step, the second at the stop time.
-let stop_time = 1.6e-6
-let first_start = step_time - 0.2e-6
-let second_start = stop_time - 0.2e-6
-set stop_time = "$&stop_time"
-set step_time = "$&step_time"
-set first_start = "$&first_start"
-set second_start = "$&second_start"
+* Both runs keep Gear at the default tolerance. Trapezoids rang under the blocker, so that
+* its settled level moved by 10% from one window to the next, and Gear with a wider tolerance
+* spread it by 2%.
 
 * run without the blocker
-tran 50p $stop_time
+tran 50p 1.0u
 let run_end = time[length(time)-1]
-if run_end < $stop_time - 1e-12
+if run_end < 0.999e-6
   echo "error: the run without blocker stopped at $&run_end s"
 end
-let rf_in = v(rf_p) - v(rf_n)
-let rf_sine = rf_in * sin(2*pi*lo_freq*time)
-let rf_cosine = rf_in * cos(2*pi*lo_freq*time)
-meas tran rf_sine_area integ rf_sine from=$first_start to=$step_time
-meas tran rf_cosine_area integ rf_cosine from=$first_start to=$step_time
-let rf_amp_v = 2 * sqrt(rf_sine_area^2 + rf_cosine_area^2) / 0.2e-6
 
-* settled outputs and TIA inputs
+* window averages after the tone starts
+* Each window holds one blocker period (200 ns, 184 LO periods), so the blocker's beat and its
+* harmonics average out. The three windows start 0.1, 0.2 and 0.3 us after the tone.
 let i_out = v(bb_ip) - v(bb_in)
 let q_out = v(bb_qp) - v(bb_qn)
 let i_in = v(xdut.core_ip) - v(xdut.core_in)
 let q_in = v(xdut.core_qp) - v(xdut.core_qn)
-meas tran i_out_first avg i_out from=$first_start to=$step_time
-meas tran i_out_second avg i_out from=$second_start to=$stop_time
-meas tran q_out_first avg q_out from=$first_start to=$step_time
-meas tran q_out_second avg q_out from=$second_start to=$stop_time
-meas tran i_in_first avg i_in from=$first_start to=$step_time
-meas tran i_in_second avg i_in from=$second_start to=$stop_time
-meas tran q_in_first avg q_in from=$first_start to=$step_time
-meas tran q_in_second avg q_in from=$second_start to=$stop_time
-
-* Gm current at the LO frequency through the coupling capacitors
-* The current is that of the series resistor inside the kit's cap_cmim.
 let gm_out = @r.xdut.xgm.xccp.r1[i] - @r.xdut.xgm.xccn.r1[i]
 let gm_sine = gm_out * sin(2*pi*lo_freq*time)
 let gm_cosine = gm_out * cos(2*pi*lo_freq*time)
-meas tran gm_sine_first integ gm_sine from=$first_start to=$step_time
-meas tran gm_cosine_first integ gm_cosine from=$first_start to=$step_time
-meas tran gm_sine_second integ gm_sine from=$second_start to=$stop_time
-meas tran gm_cosine_second integ gm_cosine from=$second_start to=$stop_time
+meas tran i_out_a avg i_out from=0.6u to=0.8u
+meas tran i_out_b avg i_out from=0.7u to=0.9u
+meas tran i_out_c avg i_out from=0.8u to=1.0u
+meas tran q_out_a avg q_out from=0.6u to=0.8u
+meas tran q_out_b avg q_out from=0.7u to=0.9u
+meas tran q_out_c avg q_out from=0.8u to=1.0u
+meas tran i_in_b avg i_in from=0.7u to=0.9u
+meas tran i_in_c avg i_in from=0.8u to=1.0u
+meas tran q_in_b avg q_in from=0.7u to=0.9u
+meas tran q_in_c avg q_in from=0.8u to=1.0u
+meas tran gm_sine_b avg gm_sine from=0.7u to=0.9u
+meas tran gm_sine_c avg gm_sine from=0.8u to=1.0u
+meas tran gm_cosine_b avg gm_cosine from=0.7u to=0.9u
+meas tran gm_cosine_c avg gm_cosine from=0.8u to=1.0u
+
+* extrapolate the settled levels
+* The outputs close on their settled levels as a geometric series with the TIA's time constant.
+* The TIA inputs and the Gm current, which settle with the same loop, take the same ratio.
+let ratio = ((i_out_c - i_out_b)*(i_out_b - i_out_a) + (q_out_c - q_out_b)*(q_out_b - q_out_a)) / ((i_out_b - i_out_a)^2 + (q_out_b - q_out_a)^2)
+print ratio
+if ratio < 0.1 | ratio > 0.8
+  echo "error: the settling ratio $&ratio is not that of the TIA"
+end
+let rest = ratio / (1 - ratio)
+let i_out_level = i_out_c + (i_out_c - i_out_b) * rest
+let q_out_level = q_out_c + (q_out_c - q_out_b) * rest
+let i_in_level = i_in_c + (i_in_c - i_in_b) * rest
+let q_in_level = q_in_c + (q_in_c - q_in_b) * rest
+let gm_sine_level = gm_sine_c + (gm_sine_c - gm_sine_b) * rest
+let gm_cosine_level = gm_cosine_c + (gm_cosine_c - gm_cosine_b) * rest
+
+* RF amplitude at the block input
+let rf_in = v(rf_p) - v(rf_n)
+let rf_sine = rf_in * sin(2*pi*lo_freq*time)
+let rf_cosine = rf_in * cos(2*pi*lo_freq*time)
+meas tran rf_sine_level avg rf_sine from=0.8u to=1.0u
+meas tran rf_cosine_level avg rf_cosine from=0.8u to=1.0u
+let rf_amp_v = 2 * sqrt(rf_sine_level^2 + rf_cosine_level^2)
 
 * split the gain into Gm, core and TIA
-* The TIA input current times RF is the output swing plus (1 + RF/RCM) times the input swing,
+* The TIA input current times RF is the output level plus (1 + RF/RCM) times the input level,
 * with RF/RCM = 900/1350.
-let output_swing = sqrt((i_out_first - i_out_second)^2 + (q_out_first - q_out_second)^2) / 2
-let tia_current_swing = sqrt((i_out_first - i_out_second + 1.667 * (i_in_first - i_in_second))^2 + (q_out_first - q_out_second + 1.667 * (q_in_first - q_in_second))^2) / 2
-let gm_current = sqrt((gm_sine_first - gm_sine_second)^2 + (gm_cosine_first - gm_cosine_second)^2) / 0.2e-6
+let output_level = sqrt(i_out_level^2 + q_out_level^2)
+let tia_current_level = sqrt((i_out_level + 1.667 * i_in_level)^2 + (q_out_level + 1.667 * q_in_level)^2)
+let gm_current = 2 * sqrt(gm_sine_level^2 + gm_cosine_level^2)
 let gm_quiet_ms = gm_current / rf_amp_v * 1e3
-let gain_quiet_db = 20 * log10(output_swing / rf_amp_v)
-let core_quiet_db = 20 * log10(tia_current_swing / gm_current)
-let tia_quiet_db = 20 * log10(output_swing / tia_current_swing)
-meas tran supply_avg avg i(vsupply) from=$first_start to=$step_time
+let gain_quiet_db = 20 * log10(output_level / rf_amp_v)
+let core_quiet_db = 20 * log10(tia_current_level / gm_current)
+let tia_quiet_db = 20 * log10(output_level / tia_current_level)
+meas tran supply_avg avg i(vsupply) from=0.8u to=1.0u
 let supply_quiet_ma = -supply_avg * 1e3
 if supply_quiet_ma < 5
   echo "error: the supply current of $&supply_quiet_ma mA is below the design's, so the bias is dead"
@@ -106,53 +118,81 @@ set tia_quiet_db = "$&tia_quiet_db"
 let blocker_low = -blocker_half
 alter vblocker_p sin = [ 0 $&blocker_half $&blocker_freq ]
 alter vblocker_n sin = [ 0 $&blocker_low $&blocker_freq ]
-tran 50p $stop_time
+tran 50p 1.0u
 let run_end = time[length(time)-1]
-if run_end < $stop_time - 1e-12
+if run_end < 0.999e-6
   echo "error: the run with blocker stopped at $&run_end s"
 end
-let rf_in = v(rf_p) - v(rf_n)
-let rf_sine = rf_in * sin(2*pi*lo_freq*time)
-let rf_cosine = rf_in * cos(2*pi*lo_freq*time)
-meas tran rf_sine_area integ rf_sine from=$first_start to=$step_time
-meas tran rf_cosine_area integ rf_cosine from=$first_start to=$step_time
-let rf_amp_v = 2 * sqrt(rf_sine_area^2 + rf_cosine_area^2) / 0.2e-6
+
+* window averages after the tone starts
+* Each window holds one blocker period (200 ns, 184 LO periods), so the blocker's beat and its
+* harmonics average out. The three windows start 0.1, 0.2 and 0.3 us after the tone.
 let i_out = v(bb_ip) - v(bb_in)
 let q_out = v(bb_qp) - v(bb_qn)
 let i_in = v(xdut.core_ip) - v(xdut.core_in)
 let q_in = v(xdut.core_qp) - v(xdut.core_qn)
-meas tran i_out_first avg i_out from=$first_start to=$step_time
-meas tran i_out_second avg i_out from=$second_start to=$stop_time
-meas tran q_out_first avg q_out from=$first_start to=$step_time
-meas tran q_out_second avg q_out from=$second_start to=$stop_time
-meas tran i_in_first avg i_in from=$first_start to=$step_time
-meas tran i_in_second avg i_in from=$second_start to=$stop_time
-meas tran q_in_first avg q_in from=$first_start to=$step_time
-meas tran q_in_second avg q_in from=$second_start to=$stop_time
 let gm_out = @r.xdut.xgm.xccp.r1[i] - @r.xdut.xgm.xccn.r1[i]
 let gm_sine = gm_out * sin(2*pi*lo_freq*time)
 let gm_cosine = gm_out * cos(2*pi*lo_freq*time)
-meas tran gm_sine_first integ gm_sine from=$first_start to=$step_time
-meas tran gm_cosine_first integ gm_cosine from=$first_start to=$step_time
-meas tran gm_sine_second integ gm_sine from=$second_start to=$stop_time
-meas tran gm_cosine_second integ gm_cosine from=$second_start to=$stop_time
-let output_swing = sqrt((i_out_first - i_out_second)^2 + (q_out_first - q_out_second)^2) / 2
-let tia_current_swing = sqrt((i_out_first - i_out_second + 1.667 * (i_in_first - i_in_second))^2 + (q_out_first - q_out_second + 1.667 * (q_in_first - q_in_second))^2) / 2
-let gm_current = sqrt((gm_sine_first - gm_sine_second)^2 + (gm_cosine_first - gm_cosine_second)^2) / 0.2e-6
+meas tran i_out_a avg i_out from=0.6u to=0.8u
+meas tran i_out_b avg i_out from=0.7u to=0.9u
+meas tran i_out_c avg i_out from=0.8u to=1.0u
+meas tran q_out_a avg q_out from=0.6u to=0.8u
+meas tran q_out_b avg q_out from=0.7u to=0.9u
+meas tran q_out_c avg q_out from=0.8u to=1.0u
+meas tran i_in_b avg i_in from=0.7u to=0.9u
+meas tran i_in_c avg i_in from=0.8u to=1.0u
+meas tran q_in_b avg q_in from=0.7u to=0.9u
+meas tran q_in_c avg q_in from=0.8u to=1.0u
+meas tran gm_sine_b avg gm_sine from=0.7u to=0.9u
+meas tran gm_sine_c avg gm_sine from=0.8u to=1.0u
+meas tran gm_cosine_b avg gm_cosine from=0.7u to=0.9u
+meas tran gm_cosine_c avg gm_cosine from=0.8u to=1.0u
+
+* extrapolate the settled levels
+* The outputs close on their settled levels as a geometric series with the TIA's time constant.
+* The TIA inputs and the Gm current, which settle with the same loop, take the same ratio.
+let ratio = ((i_out_c - i_out_b)*(i_out_b - i_out_a) + (q_out_c - q_out_b)*(q_out_b - q_out_a)) / ((i_out_b - i_out_a)^2 + (q_out_b - q_out_a)^2)
+print ratio
+if ratio < 0.1 | ratio > 0.8
+  echo "error: the settling ratio $&ratio is not that of the TIA"
+end
+let rest = ratio / (1 - ratio)
+let i_out_level = i_out_c + (i_out_c - i_out_b) * rest
+let q_out_level = q_out_c + (q_out_c - q_out_b) * rest
+let i_in_level = i_in_c + (i_in_c - i_in_b) * rest
+let q_in_level = q_in_c + (q_in_c - q_in_b) * rest
+let gm_sine_level = gm_sine_c + (gm_sine_c - gm_sine_b) * rest
+let gm_cosine_level = gm_cosine_c + (gm_cosine_c - gm_cosine_b) * rest
+
+* RF amplitude at the block input
+let rf_in = v(rf_p) - v(rf_n)
+let rf_sine = rf_in * sin(2*pi*lo_freq*time)
+let rf_cosine = rf_in * cos(2*pi*lo_freq*time)
+meas tran rf_sine_level avg rf_sine from=0.8u to=1.0u
+meas tran rf_cosine_level avg rf_cosine from=0.8u to=1.0u
+let rf_amp_v = 2 * sqrt(rf_sine_level^2 + rf_cosine_level^2)
+
+* split the gain into Gm, core and TIA
+* The TIA input current times RF is the output level plus (1 + RF/RCM) times the input level,
+* with RF/RCM = 900/1350.
+let output_level = sqrt(i_out_level^2 + q_out_level^2)
+let tia_current_level = sqrt((i_out_level + 1.667 * i_in_level)^2 + (q_out_level + 1.667 * q_in_level)^2)
+let gm_current = 2 * sqrt(gm_sine_level^2 + gm_cosine_level^2)
 let gm_blocked_ms = gm_current / rf_amp_v * 1e3
-let gain_blocked_db = 20 * log10(output_swing / rf_amp_v)
-let core_blocked_db = 20 * log10(tia_current_swing / gm_current)
-let tia_blocked_db = 20 * log10(output_swing / tia_current_swing)
-meas tran supply_avg avg i(vsupply) from=$first_start to=$step_time
+let gain_blocked_db = 20 * log10(output_level / rf_amp_v)
+let core_blocked_db = 20 * log10(tia_current_level / gm_current)
+let tia_blocked_db = 20 * log10(output_level / tia_current_level)
+meas tran supply_avg avg i(vsupply) from=0.8u to=1.0u
 let supply_blocked_ma = -supply_avg * 1e3
 
 * peak swings under the blocker
-meas tran rf_node_min min v(xdut.core_rf_p) from=$first_start to=$step_time
-meas tran rf_node_max max v(xdut.core_rf_p) from=$first_start to=$step_time
-meas tran tia_input_min min v(xdut.core_ip) from=$first_start to=$step_time
-meas tran tia_input_max max v(xdut.core_ip) from=$first_start to=$step_time
-meas tran output_min min v(bb_ip) from=$first_start to=$step_time
-meas tran output_max max v(bb_ip) from=$first_start to=$step_time
+meas tran rf_node_min min v(xdut.core_rf_p) from=0.8u to=1.0u
+meas tran rf_node_max max v(xdut.core_rf_p) from=0.8u to=1.0u
+meas tran tia_input_min min v(xdut.core_ip) from=0.8u to=1.0u
+meas tran tia_input_max max v(xdut.core_ip) from=0.8u to=1.0u
+meas tran output_min min v(bb_ip) from=0.8u to=1.0u
+meas tran output_max max v(bb_ip) from=0.8u to=1.0u
 
 * gain change and its shares
 let gain_quiet_db = $gain_quiet_db

@@ -11,38 +11,47 @@ Vrf_p rf_source_p 0 sin(0 {rf_amp/2} {lo_freq+tone_offset})
 Vrf_n rf_source_n 0 sin(0 {-rf_amp/2} {lo_freq+tone_offset})
 
 .control
+* integrate with trapezoids
+* Trapezoids at the default truncation tolerance take two thirds of the Newton iterations of
+* Gear. At tt they read the gain within 0.04 dB of Gear and a sideband ratio of 53.6 dB where
+* Gear reads 64.2 dB, so the image that they add stays far below the limit. A wider tolerance
+* moves the I and Q windows apart by a few picoseconds, and Gear with a wider tolerance loses
+* 0.1 dB of gain to its damping.
+option method=trap
+
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) i(vsupply)
-tran 1n 1.8u 0 50p
+tran 1n 1.3u 0 50p
 
 * check the stop time
 let t_end = time[length(time)-1]
-if t_end < 1.799e-6
+if t_end < 1.299e-6
   echo "error: the function run stopped at $&t_end s"
 end
 
 * RF amplitude over the analysis window
-* The window from 0.8 us to 1.8 us holds about 920 RF periods and under a third of a period of
-* the 300 kHz tone, which the script fits by least squares together with a level and a drift.
+* The window from 0.3 us to 1.3 us holds about 920 RF periods and under a third of a period of
+* the 300 kHz tone, which the script fits by least squares together with a level and the TIA's
+* settling tail.
 let rf_in = v(rf_p) - v(rf_n)
 let rf_sine = rf_in * sin(2*pi*rf_freq*time)
 let rf_cosine = rf_in * cos(2*pi*rf_freq*time)
-meas tran rf_sine_area integ rf_sine from=0.8u to=1.8u
-meas tran rf_cosine_area integ rf_cosine from=0.8u to=1.8u
+meas tran rf_sine_area integ rf_sine from=0.3u to=1.3u
+meas tran rf_cosine_area integ rf_cosine from=0.3u to=1.3u
 let rf_amp_v = 2 * sqrt(rf_sine_area^2 + rf_cosine_area^2) / 1.0u
 echo "$&rf_amp_v" > rf_amplitude.txt
 
 * supply current
-meas tran supply_avg avg i(vsupply) from=0.8u to=1.8u
+meas tran supply_avg avg i(vsupply) from=0.3u to=1.3u
 let supply_ma = -supply_avg * 1e3
 if supply_ma < 5
   echo "error: the supply current of $&supply_ma mA is below the design's, so the bias is dead"
 end
 print rf_amp_v supply_ma
 
-* write I and Q on a 1 ns grid
+* write I and Q at every time point
+* The script averages them over each LO period, because a uniform grid would alias the LO ripple.
 let i_out = v(bb_ip) - v(bb_in)
 let q_out = v(bb_qp) - v(bb_qn)
-linearize i_out q_out
 wrdata baseband.txt i_out q_out
 rusage time
 .endc

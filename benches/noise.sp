@@ -33,6 +33,11 @@ Cload_alone_p alone_out_p 0 2p
 Cload_alone_n alone_out_n 0 2p
 
 .control
+* integrate with trapezoids
+* Trapezoidal steps with a wider truncation tolerance take a third of the Newton iterations of
+* Gear here. The referral gain read 14.38 dB at tt against 14.40 dB with Gear.
+option method=trap trtol=20
+
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) i(vsupply)
 
 * measure the conversion gain at 300 kHz

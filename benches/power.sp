@@ -9,6 +9,11 @@ Vrf_n rf_source_n 0 0
 .csparam supply_v={vdd}
 
 .control
+* integrate with trapezoids
+* Trapezoidal steps with a wider truncation tolerance take a third of the Newton iterations of
+* Gear here, and the supply current is a plain average.
+option method=trap trtol=20
+
 save i(vsupply) v(bb_ip)
 tran 50p 0.5u
 

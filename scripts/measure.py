@@ -69,6 +69,31 @@ def window(time, values, start, stop):
     return time[keep], [value[keep] for value in values]
 
 
+def period_means(time, values, period, start, stop):
+    """Means of each value over every whole period from `start` to `stop`, by the trapezoid rule.
+
+    Returns the middle of each period and the means. The samples may be unevenly spaced.
+    """
+    count = int(math.floor((stop - start) / period * (1 + 1e-9)))
+    if count < 8:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s holds {count} periods of {period:g} s, fewer than 8")
+    if start < time[0] or start + count * period > time[-1] * (1 + 1e-9):
+        raise MeasurementError(f"the window {start:g} to {stop:g} s is not inside the record, {time[0]:g} to {time[-1]:g} s")
+    edges = start + period * np.arange(count + 1)
+    means = []
+    for value in values:
+        # integrate to every sample and to every edge
+        running = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+        at_edges = np.interp(edges, time, running)
+        # correct the linear interpolation of the integral inside the sample that holds each edge
+        index = np.clip(np.searchsorted(time, edges, side="right") - 1, 0, len(time) - 2)
+        fraction = (edges - time[index]) / (time[index + 1] - time[index])
+        slope = value[index + 1] - value[index]
+        at_edges += (time[index + 1] - time[index]) * slope * fraction * (fraction - 1) / 2
+        means.append(np.diff(at_edges) / period)
+    return (edges[:-1] + edges[1:]) / 2, means
+
+
 def coefficient(time, signal, frequency):
     """Complex Fourier coefficient of `signal` at `frequency` over its record: mean of signal * exp(-j w t)."""
     phase = np.exp(-2j * np.pi * frequency * time)
@@ -76,25 +101,52 @@ def coefficient(time, signal, frequency):
     return np.trapezoid(signal * phase, time) / span
 
 
-def tone_fit(time, signal, frequency):
-    """Least-squares fit of a + b t + c exp(j w t) + d exp(-j w t) to `signal`, real or complex.
+def tone_fit(time, signal, frequency, settling=(30e-9, 1e-6)):
+    """Least-squares fit of a + c exp(j w t) + d exp(-j w t) + e exp(-(t - t0) / tau) to `signal`.
 
-    Returns (c, d). The record may hold part of a period only; a level and a straight drift are fitted
-    with the tone, so a settling tail does not leak into it. For a real signal, c is half the tone's
-    complex amplitude, the same as the projection that `coefficient` gives over whole periods.
+    Returns (c, d, tau). The signal may be real or complex, and the record may hold part of a period
+    only. The exponential is the tail of the loop that settles after the tone starts, and its time
+    constant tau is searched within `settling`. For a real signal, c is half the tone's complex
+    amplitude, the same as the projection that `coefficient` gives over whole periods.
     """
     if frequency <= 0:
         raise MeasurementError(f"the tone frequency {frequency:g} Hz is not positive")
-    centre = (time[0] + time[-1]) / 2
     span = time[-1] - time[0]
     if span * frequency < 0.25:
         raise MeasurementError(f"the record of {span:g} s holds less than a quarter period of {frequency:g} Hz")
+    signal = np.asarray(signal, dtype=complex)
     turn = np.exp(2j * np.pi * frequency * time)
-    basis = np.column_stack([np.ones_like(time), (time - centre) / span, turn, np.conj(turn)])
-    solution, _, rank, _ = np.linalg.lstsq(basis.astype(complex), np.asarray(signal, dtype=complex), rcond=None)
-    if rank < 4:
-        raise MeasurementError("the tone fit is singular over this record")
-    return solution[2], solution[3]
+
+    def solve(tau):
+        tail = np.exp(-(time - time[0]) / tau)
+        basis = np.column_stack([np.ones_like(time), turn, np.conj(turn), tail]).astype(complex)
+        solution, _, rank, _ = np.linalg.lstsq(basis, signal, rcond=None)
+        if rank < 4:
+            raise MeasurementError("the tone fit is singular over this record")
+        return solution, float(np.sum(np.abs(signal - basis @ solution) ** 2))
+
+    # search the time constant
+    # A coarse logarithmic grid finds the valley, and golden sections close on its floor.
+    grid = np.geomspace(settling[0], settling[1], 61)
+    errors = [solve(tau)[1] for tau in grid]
+    best = int(np.argmin(errors))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if solve(left)[1] < solve(right)[1]:
+            high = right
+        else:
+            low = left
+    tau = (low + high) / 2
+    solution = solve(tau)[0]
+
+    # refuse a tail at the end of the search range
+    # A tail that large and that far from the loop's time constant would bias the tone.
+    at_edge = tau < settling[0] * 1.05 or tau > settling[1] / 1.05
+    if at_edge and abs(solution[3]) > 1e-3 * max(abs(solution[1]), abs(solution[2])):
+        raise MeasurementError(f"the settling tail's time constant runs to {tau:g} s, the end of its search range")
+    return solution[1], solution[2], tau
 
 
 def sidebands(time, i_out, q_out, frequency):

@@ -55,3 +55,21 @@ Fix: the first stage is a NOR of the LO and the inverted enable, so a disabled b
 Below about 160 kHz the class-AB network (4 pF, 250 kohm) held each output PMOS at a fixed current, so a large low-frequency input pulled the output down instead of clipping it. `inband_level` read a fall of 467 mV at slow_cold, with the output at -125 mV at the top of the sweep.
 
 Fix: each output PMOS gate sits on a diode fed by a fixed sink less a mirrored copy of its own side's NMOS current, which works at DC. A floating class-AB control pair was tried first and does not fit in 1.08 V. The DC control let the operating point at slow_cold latch with the outputs near the supply and the input pair off, so two steering devices now hand the tail current to the first stage when the inputs rise. A 1 pF filter on the replica node restored the differential margin (67.1 degrees at tt without it).
+
+## Gain read before the TIA had settled
+
+`gain` took the mean of each level over the 0.2 us that ended 0.8 us after the phase step, about five TIA time constants. The outputs were still closing on their levels by geometric steps (ratio 0.46 to 0.52 per 0.1 us), so the gain read 0.05 dB low at tt and about 0.1 dB low at slow_hot. `blocker` compared two runs at the same late window, but the TIA settles faster under the blocker (ratio 0.45 against 0.52 per 0.1 us at slow_cold), so the quiet level was the more unsettled one and the loss read smaller than it is. A 2 us run at slow_cold with the blocker and a step at 0.5 us settled 1.49 dB below the quiet level, where the deck had read 1.33 dB.
+
+Fix: each level is extrapolated from three window means 0.1 us apart by the geometric series of the settling, with the ratio taken from the I and Q steps together, and each deck checks that the ratio is one of the TIA. `blocker` starts its wanted tone at 0.5 us, after the blocker's own start has settled, and reads the level after it. It now reads -1.38 dB at slow_cold.
+
+## Trapezoidal integration moved the I and Q windows
+
+Trapezoidal steps at trtol=20 took a third of the Newton iterations of Gear and read the same DC gain within 0.05 dB at every corner tried, but they shifted the output phase by about 3 degrees, read a sideband ratio of 32.7 dB in `function` at tt where Gear reads 53.6 dB, and under the blocker made the settled level wander by 10% from one window to the next. Gear at trtol=20 held the phase but damped the RF path and read 0.14 dB less gain.
+
+Fix: each deck takes the integration that its figure allows. `gain`, `noise` and `power` read magnitudes only and take trapezoids at trtol=20, `function` takes trapezoids at the default tolerance (gain within 0.04 dB and sideband ratio 53.6 dB against Gear's 64.2 dB), and `blocker`, `lo_windows` and `iq_mismatch` keep Gear.
+
+## Tone fit leaned on its drift term
+
+`function` fitted a level, a straight drift and the 300 kHz tone over 0.3 of the tone's period. Over so short a record the tone and a polynomial are nearly alike, so the fit was ill-conditioned. A quadratic drift term moved the sideband ratio of one run from 72.5 dB to 35.4 dB and its gain by 0.13 dB.
+
+Fix: the fit takes a level, the tone and the exponential tail of the TIA's settling, whose time constant it searches. Over windows from 0.3 to 1.3 us and from 0.3 to 1.8 us the same run then read the same gain within 0.002 dB and the same sideband ratio within 0.2 dB, with a time constant of 124 ns, so the run is now 1.3 us long instead of 1.8 us. The script also averages the outputs over whole LO periods before the fit, so that no LO ripple aliases into it.
