@@ -29,7 +29,7 @@ op
 let idle_ma = -i(vdd)*1e3
 let out_cm_v = (v(out_p)+v(out_n))/2
 print idle_ma out_cm_v
-if idle_ma < 1.0
+if idle_ma < 2.0
   echo "error: the TIA draws $&idle_ma mA, so its bias is dead"
 end
 if out_cm_v < 0.2

@@ -45,7 +45,7 @@ let idle_ma = -i(vdd)*1e3
 let out_cm_v = (v(out_p)+v(out_n))/2
 print idle_ma out_cm_v
 set low_live = 0
-if idle_ma > 1.0
+if idle_ma > 2.0
   if out_cm_v > 0.2
     if out_cm_v < 0.5
       set low_live = 1
@@ -110,7 +110,7 @@ let idle_ma = -i(vdd)*1e3
 let out_cm_v = (v(out_p)+v(out_n))/2
 print idle_ma out_cm_v
 set high_live = 0
-if idle_ma > 1.0
+if idle_ma > 2.0
   if out_cm_v > 0.2
     if out_cm_v < 0.5
       set high_live = 1

@@ -33,8 +33,12 @@ XNclamp_n out_n in_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 ; about 1 mA with t
 * first stage falls, and the class-AB stage would hold the outputs high. These devices then take
 * the tail current into both first-stage nodes, which turns the output NMOS on. Their gates sit at
 * the reference tap, well above the input level, so in normal operation they are off.
-XPsteer_p first_p ref_tap tail vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; 1/50 of the pair, 30 nA or less in normal operation
-XPsteer_n first_n ref_tap tail vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; as XPsteer_p
+* Each must carry half the tail current while the tail stays 0.2 V below the supply. A weaker one
+* lifts the tail until the tail source gives less than the fixed loads sink, and the outputs stay
+* high at slow_cold. The same path feeds a first-stage node when a strong in-band signal cuts off
+* its half of the pair, which keeps that side's output NMOS on.
+XPsteer_p first_p ref_tap tail vdd sg13_lv_pmos w=320u l=0.5u ng=32 ; 0.58 mA with the tail 0.2 V below the supply at slow_cold, 0.6 uA or less in normal operation
+XPsteer_n first_n ref_tap tail vdd sg13_lv_pmos w=320u l=0.5u ng=32 ; as XPsteer_p
 
 * class-AB output stage
 * Each PMOS gate sits on a diode fed by a fixed sink less a copy of its own NMOS current, so the

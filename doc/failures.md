@@ -73,3 +73,11 @@ Fix: each deck takes the integration that its figure allows. `gain`, `noise` and
 `function` fitted a level, a straight drift and the 300 kHz tone over 0.3 of the tone's period. Over so short a record the tone and a polynomial are nearly alike, so the fit was ill-conditioned. A quadratic drift term moved the sideband ratio of one run from 72.5 dB to 35.4 dB and its gain by 0.13 dB.
 
 Fix: the fit takes a level, the tone and the exponential tail of the TIA's settling, whose time constant it searches. Over windows from 0.3 to 1.3 us and from 0.3 to 1.8 us the same run then read the same gain within 0.002 dB and the same sideband ratio within 0.2 dB, with a time constant of 124 ns, so the run is now 1.3 us long instead of 1.8 us. The script also averages the outputs over whole LO periods before the fit, so that no LO ripple aliases into it.
+
+## A starved op-amp hid a latch and a fold
+
+The op-amps took their bias from the beta multiplier, a PTAT current that fell to 13.2 uA at slow_cold against 21.9 uA at tt. With a reference that holds over temperature (19.9 uA at slow_cold), two rows failed there that had passed before. The force-and-release event of `startup` left the TIA outputs latched at 0.92 V, and `inband_level` read a fall of 34.0 mV. Both came from the start-up steering devices. At 40 um they needed about 0.75 V of gate drive to carry the tail current, so whenever a half of the input pair was cut off the tail rose to within 0.1 V of the supply, the tail source gave 0.78 mA against 0.8 mA of fixed first-stage loads, and the output NMOS of that side turned off. Larger output clamps moved the latch to a higher bias but did not remove it (80 um still latched at 24.5 uA).
+
+Fix: the steering devices are 320 um, so each carries half the tail with the tail 0.2 V below the supply at slow_cold. `startup` settles at every corner and crossed corner, and `inband_level` reads 0 mV at every corner. A bias of up to 36 uA at slow_cold still recovers in a scratch deck. 200 um and 240 um fixed the rows but latched again at 32 to 36 uA, and 400 um folded earlier at the hot corners.
+
+The reference itself took two tries. With the PTAT share added to the drive branch, the loop needed about 10 pF for 70 degrees of margin. With it moved into the source resistor of the sensing device, 1 pF gives over 80 degrees at every corner. The first cut of that form let the sensing device leave saturation at fast_hot_low, which the 4 um drive and mirror lengths fixed.
