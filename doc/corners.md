@@ -15,10 +15,13 @@ Every figure below is from the schematic of its block, except the switch core's,
 
 | block | bench and figure | limit | slow_cold_high | fast_hot_low | slow_bcs_cold | fast_wcs_cold |
 |---|---|---|---|---|---|---|
-| opamp (TIA) | `tia_ac` f3db_mhz, 888 / 1210 ohm source | 0.9 to 1.8 MHz | 1.055 / 1.061 | 1.586 / 1.586 | 1.569 / 1.577 | 1.058 / 1.063 |
+| opamp (TIA) | `tia_ac` f3db_mhz, 888 / 1210 ohm source | 0.9 to 1.8 MHz | 1.059 / 1.063 | 1.556 / 1.563 | 1.579 / 1.585 | 1.057 / 1.062 |
+| opamp (TIA) | `tia_loop` dm_pm_deg / cm_pm_deg | at least 60 / 45 deg | 77.5 / 75.1 | 73.5 / 94.1 | 73.2 / 66.6 | 78.4 / 75.1 |
+| opamp (TIA) | `inband_level` inband_fall_mv | at most 5 mV | 0 | 0 | 0 | 0 |
 | lo_buffer | `lo_windows` window_gap_ps | at least 0 | 7.87 | 10.89 | 26.40 | 4.48 |
 | switch_core | `path_resistance` path_ron_ohm | at most 70 ohm | 31.2 | 49.4 | 64.7 | 28.0 |
-| bias (whole block) | `startup` settle_us, no fault at any event | at most 20 us | 1.19 | 1.21 | 1.23 | 1.10 |
+| bias (whole block) | `startup` settle_us, no fault at any event | at most 20 us | 1.39 | 1.31 | 1.44 | 1.28 |
+| whole mixer | `gain` gain_db, drawn core and buffers | 12 to 16 dB | 15.23 | 13.79 | 12.96 | 15.62 |
 | gm | Gm alone into 60 ohm per side, mS | none | 6.55 | 6.97 | 6.76 | 6.68 |
 | gm | gain change of the Gm alone under the blocker, dB | none | -0.28 | -0.31 | -0.35 | -0.24 |
 
@@ -26,9 +29,10 @@ The switch core has no passives, so its slow_bcs_cold and fast_wcs_cold figures 
 
 ## What failed
 
-Nothing failed at the crossed corners with the cells as they stand. Two figures sat close to their limits before the changes of this revision, and were mended there:
+With the cells as they stand, nothing fails at the crossed corners. Three cases failed or sat close to a limit on the way, and were mended:
 
-- The TIA bandwidth read 1.798 MHz (limit 1.8) at fast_hot_low with the first class-AB output stage. The new output stage reads 1.586 MHz there.
-- At fast_hot_low the TIA output level is 0.205 V, just above the 0.2 V floor that the TIA benches check. It follows the op-amp bias, which is PTAT, and is listed in signoff/pending with that bias.
+- The TIA bandwidth read 1.798 MHz (limit 1.8) at fast_hot_low with the first class-AB output stage. The present output stage reads 1.556 MHz there.
+- At fast_hot_low the TIA output level was 0.205 V, just above the 0.2 V floor of the TIA benches, because the op-amp bias was PTAT. With the op-amp reference that holds over temperature it is 0.232 V.
+- With that reference, slow_bcs_cold put the op-amp bias at 25.1 uA, and the TIA's operating point latched with its outputs at 0.93 V, so `tia_ac`, `tia_loop` and `inband_level` printed no value there and `startup` missed. The wider start-up steering devices removed the latch (doc/failures.md).
 
-The conversion gain and blocker benches were not run at the crossed corners, because each takes 20 to 40 minutes; the Gm's own figures above stand in for its block.
+The TIA and whole-mixer figures above are those of the present op-amp and bias. `blocker` was not run at the crossed corners, because it takes over ten minutes a run; the Gm's own blocker figures stand in for its block. The lo_buffer, switch_core and gm rows were run before the op-amp reference changed and do not depend on it.
