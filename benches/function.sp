@@ -12,15 +12,14 @@ Vrf_n rf_source_n 0 sin(0 {-rf_amp/2} {lo_freq+tone_offset})
 
 .control
 * integrate with trapezoids
-* Trapezoids at the default truncation tolerance take two thirds of the Newton iterations of
-* Gear. At tt they read the gain within 0.04 dB of Gear and a sideband ratio of 53.6 dB where
-* Gear reads 64.2 dB, so the image that they add stays far below the limit. A wider tolerance
-* moves the I and Q windows apart by a few picoseconds, and Gear with a wider tolerance loses
-* 0.1 dB of gain to its damping.
+* Trapezoids with steps of at most 25 ps take half of Gear's time here. Against Gear they read
+* the gain within 0.05 dB and a sideband ratio of 53.3 and 56.5 dB at tt and slow_cold where Gear
+* reads 64.2 and 50.0 dB. The ratio's floor is numerical: 50 ps trapezoid steps read 36.6 dB at
+* slow_cold, and Gear at trtol=10 read 38.6 dB.
 option method=trap
 
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) i(vsupply)
-tran 1n 1.3u 0 50p
+tran 1n 1.3u 0 25p
 
 * check the stop time
 let t_end = time[length(time)-1]

@@ -26,7 +26,7 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
      - A +1 dBm Gm alone costs 0.92 dB under the -12 dBm blocker.
      - serious
      - Gm IIP3 of at least +3.5 dBm at slow_cold, leaving 0.5 dB to the Gm.
-     - ``blocker`` at slow_cold. The model's gm-only fit is not built yet and is listed in signoff/pending. Result: open. The gain fell by 1.42 dB at slow_cold in the full ``signoff run signoff/quadmix.toml`` on the schematic (13.71 dB to 12.29 dB), with 48 um switches. In the full ``signoff run signoff/quadmix.toml`` of this revision, on the extracted core and buffers, it read -1.33 dB (13.52 dB to 12.20 dB). It stays in signoff/pending after its third recorded attempt (C1).
+     - ``blocker`` at slow_cold. The model's gm-only fit is not built yet and is listed in signoff/pending. Result: open. The gain fell by 1.42 dB at slow_cold in the full ``signoff run signoff/quadmix.toml`` on the schematic (13.71 dB to 12.29 dB), with 48 um switches. In the clean-clone ``.ci/run`` of commit 3115ea8, on the extracted core and buffers and with settled levels, it read -1.44 dB (13.70 dB to 12.26 dB). It stays in signoff/pending after its third recorded attempt (C1).
    * - R4
      - A class-A TIA output clips under the blocker and leaves about 40 degrees of margin.
      - serious
@@ -41,7 +41,7 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
      - The noise budget left out the Gm's current feed and mixed conventions.
      - serious
      - The feed is counted at its 4kT·I/V floor, and one convention holds: the I output's noise over its own conversion gain, with RF-side sources translated by pi/2 in voltage.
-     - ``noise`` at tt, which prints its RF and baseband parts apart (vn_rf_nv, vn_bb_nv). Result: 4.82 nV/rtHz at tt in the full ``signoff run signoff/quadmix.toml`` of the first cut, when the RF part counted the switches' noise voltage in full. With the RF part referred by current (C2), 3.90 nV/rtHz in the clean-clone ``.ci/run`` of this revision, of which the RF side gives 3.07 and the baseband side 2.41. Met, with 2.4% to spare.
+     - ``noise`` at tt, which prints its RF and baseband parts apart (vn_rf_nv, vn_bb_nv). Result: 4.82 nV/rtHz at tt in the full ``signoff run signoff/quadmix.toml`` of the first cut, when the RF part counted the switches' noise voltage in full. With the RF part referred by current (C2), 3.91 nV/rtHz in the clean-clone ``.ci/run`` of commit 3115ea8, of which the RF side gives 3.07 and the baseband side 2.43. Met, with 2.1% to spare.
    * - R7
      - A held noise deck refers its output through a gain that the held circuit does not have, and shows the TIA an open source at 300 kHz.
      - serious
@@ -76,12 +76,12 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
      - Skew of both Q clocks widens W0 and W2 and narrows W1 and W3, which is a gain error of tan(45 + d/2), not a phase error, and adds to the TIA gain error.
      - serious
      - ``iq_mismatch`` drives a DC current through the mismatched core and LO buffers, takes the complex fundamentals of W0 - W2 and W3 - W1 from the switch currents, multiplies each by its TIA's complex gain at 300 kHz, and takes the image rejection from their ratio. The budget is redone below.
-     - ``iq_mismatch`` over 20 seeds at tt, and tests/test_image_rejection.py, which reproduces 28.8 dB for 2.5 degrees of skew and 0.25 dB of TIA error of one sign. Result: the worst of 20 seeds read 36.4 dB with 60 ps trapezoid LO edges in the full ``signoff run signoff/quadmix.toml`` of the first cut, and 39.3 dB with the sine LO, the larger first buffer stage and the drawn core and buffers in the full ``signoff run signoff/quadmix.toml`` of this revision (see C7).
+     - ``iq_mismatch`` over 20 seeds at tt, and tests/test_image_rejection.py, which reproduces 28.8 dB for 2.5 degrees of skew and 0.25 dB of TIA error of one sign. Result: the worst of 20 seeds read 36.4 dB with 60 ps trapezoid LO edges in the full ``signoff run signoff/quadmix.toml`` of the first cut, and 39.3 dB with the sine LO, the larger first buffer stage and the drawn core and buffers in the clean-clone ``.ci/run`` of commit 43a6506 (see C7). The clean-clone ``.ci/run`` of commit 3115ea8, with the op-amp reference of C4, read 39.5 dB.
    * - S3
      - Nothing makes the gain and blocker rows run on the extracted core and LO buffers.
      - serious
      - Each drawn block has its layout key and merged extraction in signoff/quadmix.toml and a configuration of kind analog (signoff/switch_core.toml, signoff/lo_buffer.toml). ``gain`` and ``blocker`` read a wiring capacitor that only the extracted core holds, so a run on the schematic core stops with an error. The model deck is not built yet.
-     - ``signoff run`` on signoff/switch_core.toml and signoff/lo_buffer.toml: DRC clean and LVS matched, and the planted swap of two LO gates fails LVS. ``gain`` and ``blocker`` in the full ``signoff run signoff/quadmix.toml`` of this revision ran on the extracted core and buffers.
+     - ``signoff run`` on signoff/switch_core.toml and signoff/lo_buffer.toml: DRC clean and LVS matched, and the planted swap of two LO gates fails LVS. ``gain`` and ``blocker`` in the clean-clone ``.ci/run`` of commit 3115ea8 ran on the extracted core and buffers.
 
 Review of the first cut
 -----------------------
@@ -100,13 +100,13 @@ The cells and benches of the first landed circuit were reviewed in the same way,
    * - C1
      - The blocker loss (1.42 dB at slow_cold) is mostly not the Gm's: the core's RF nodes swing from about 0 to 0.33 V under the blocker, and the loss depends on the blocker's side.
      - serious
-     - ``blocker`` now prints where the gain goes: the Gm's current into the core at the LO frequency, the core's conversion, the TIA's share, and the peak swings at the RF nodes, the TIA inputs and the outputs. No circuit fix is in place yet.
-     - ``blocker`` at slow_cold. In the clean-clone ``.ci/run`` of this revision, on the extracted core and buffers, it read -1.33 dB, split into -0.97 dB in the Gm's current into the core, -0.35 dB in the core's conversion and -0.01 dB in the TIA. Earlier runs of the same deck with 3 us records on the schematic core read -1.03 dB in the Gm's current into the core (-0.40 dB of the Gm's own compression, measured on the gm block alone into 60 ohm per side, and -0.45 dB of current division, because the core's input impedance for the wanted rose from 85.7-14.1j to 108.7-42.5j ohm under the blocker against a Gm output impedance of 355-505j ohm), -0.45 dB in the core's conversion and 0.00 dB in the TIA. With the blocker 5 MHz below the LO the loss was -0.21 dB. Lowering the TIA input level to 0.4 of the output level (RCM of about 610 ohm) read -1.06 dB but raises the noise estimate to about 4.0 nV/rtHz, so it was not taken. The row stays open in signoff/pending.
+     - ``blocker`` now prints where the gain goes: the Gm's current into the core at the LO frequency, the core's conversion, the TIA's share, and the peak swings at the RF nodes, the TIA inputs and the outputs. Its levels are now extrapolated to their settled values, because the quiet and blocked runs settle at different rates (doc/failures.md). No circuit fix is in place yet.
+     - ``blocker`` at slow_cold. In the clean-clone ``.ci/run`` of commit 3115ea8, on the extracted core and buffers, it read -1.44 dB, split into -1.07 dB in the Gm's current into the core, -0.38 dB in the core's conversion and 0.00 dB in the TIA. Earlier figures (-1.33 dB in the clean-clone run of commit 43a6506) came from levels read before the TIA had settled, which made the loss look smaller. Earlier runs with 3 us records on the schematic core read -1.03 dB in the Gm's current into the core (-0.40 dB of the Gm's own compression, measured on the gm block alone into 60 ohm per side, and -0.45 dB of current division, because the core's input impedance for the wanted rose from 85.7-14.1j to 108.7-42.5j ohm under the blocker against a Gm output impedance of 355-505j ohm), -0.45 dB in the core's conversion and 0.00 dB in the TIA. With the blocker 5 MHz below the LO the loss was -0.21 dB. Lowering the TIA input level to 0.4 of the output level (RCM of about 610 ohm) read -1.06 dB with the old measurement but raises the noise estimate to about 4.0 nV/rtHz, so it was not taken. The row stays open in signoff/pending after three recorded attempts.
    * - C2
      - The noise deck counted the closed switches' noise voltage at the RF node in full (47% of the RF part's power).
      - serious
      - The RF part of ``noise`` takes noise and signal across the I TIA inputs with the switches held in W0, so the ratio is one of currents, and prints the five largest RF contributors. ``benches/noise_injection.sp`` (``make noise_injection``) checks the referral with tones injected in the LO-running transient.
-     - ``noise`` at tt read 3.90 nV/rtHz in the clean-clone ``.ci/run`` of this revision, on the extracted core and buffers (RF part 3.07, baseband part 2.41, referral gain 14.40 dB). The largest RF contributors are the degeneration halves (1.29 each), the feed resistors (0.98 each) and the pair (0.97). ``noise_injection`` at tt: a tone in series with one closed-path switch came out 0.36 dB below the held-phase prediction, and a tone across one degeneration half 0.58 dB below, both within 1 dB.
+     - ``noise`` at tt read 3.91 nV/rtHz in the clean-clone ``.ci/run`` of commit 3115ea8, on the extracted core and buffers (RF part 3.07, baseband part 2.43, referral gain 14.35 dB). The largest RF contributors are the degeneration halves (1.29 each), the feed resistors (0.98 each) and the pair (0.97). ``noise_injection`` at tt: a tone in series with one closed-path switch came out 0.36 dB below the held-phase prediction, and a tone across one degeneration half 0.58 dB below, both within 1 dB.
    * - C3
      - At 300 kHz the op-amp pair's flicker noise matches its thermal noise, and RF and RCM add 1.3 nV/rtHz.
      - minor
@@ -115,8 +115,8 @@ The cells and benches of the first landed circuit were reviewed in the same way,
    * - C4
      - The op-amp bias is PTAT (13.5 uA at slow_cold against 22.3 uA at tt), and the TIA benches' bias floor was lowered to fit it.
      - minor
-     - Not built yet. A reference of VGS over a resistor stacks two gate-source drops, about 1 V at slow_cold, and read only 10.4 uA there. It is listed in signoff/pending.
-     - TIA supply per TIA with the present bias: 2.65, 1.64, 2.30 and 3.14 mA at tt, slow_cold, slow_hot and fast_cold.
+     - The bias block has a second reference for the op-amps, a loop that holds one NMOS at a copy of the beta multiplier's current and puts its gate-source voltage plus that current's drop on a source resistor across a second resistor. The two terms move in opposite directions with temperature. With the op-amps now properly biased at slow_cold, the force-and-release event of ``startup`` latched and ``inband_level`` read 34 mV, because the start-up steering devices were too small to carry the tail current. They are now 320 um (doc/failures.md). The TIA benches' bias floor is 2.0 mA.
+     - Op-amp bias 21.9, 19.9, 20.3 and 23.6 uA at tt, slow_cold, slow_hot and fast_cold, and 18.7 to 25.1 uA at the crossed corners (scratch runs). In the clean-clone ``.ci/run`` of commit 3115ea8 the TIA drew 2.83, 2.44, 2.52 and 3.20 mA, ``inband_level`` read 0 mV at slow_cold, and ``startup`` settled in 1.31, 1.58, 1.71 and 1.17 us with no fault at any event. The crossed corners are in doc/corners.md.
    * - C5
      - The TIA benches held the core's baseband impedance at its tt value at every corner.
      - minor
@@ -135,8 +135,8 @@ The cells and benches of the first landed circuit were reviewed in the same way,
    * - C8
      - CI stayed green while the noise deck timed out; the function decks took about 24 minutes each.
      - serious
-     - Shorter records: ``gain`` 1.6 us, ``function`` 1.8 us with a least-squares fit of the tone, its level and a drift, ``power`` 0.5 us, ``blocker`` two 1.6 us runs, ``noise`` a 1.5 us fit. The drawn blocks are simulated with their fingers merged, which halved the time of the extracted core. Every whole-mixer deck ends with ``rusage``.
-     - Partly closed. Each whole-mixer deck still runs at roughly 11 to 18 minutes per microsecond of LO with every core busy, so ``gain``, ``function``, ``noise`` and ``blocker`` take 17 to 40 minutes and carry ``minutes = 60``. The per-run times of the clean-clone run are in the README, and the item stays in signoff/pending as deck_time.
+     - Each level of ``gain`` and ``blocker`` is extrapolated to its settled value from three window means, so ``gain`` runs 1.0 us. ``function`` fits the TIA's settling tail with the tone and runs 1.3 us. ``gain``, ``noise`` and ``power`` integrate with trapezoids at trtol=20 and ``function`` with trapezoids at the default tolerance, each checked against Gear (doc/failures.md). ``blocker`` keeps Gear for its two 1.0 us runs, because trapezoids rang under the blocker.
+     - Partly closed. In the clean-clone ``.ci/run`` of commit 3115ea8 the runs took 143 to 184 s for ``gain``, 302 to 412 s for ``function``, 364 s for ``noise``, 87 s for ``power`` and 853 s for ``blocker``, and the whole run took 16 minutes of wall time (80 CPU-minutes). ``blocker`` alone stays above ten minutes and keeps ``minutes = 60``; it is listed in signoff/pending as deck_time.
    * - C9
      - R10 and R11 carried R1's result text, and doc/porting.md gave 24 um switches and a 7 mS Gm.
      - minor

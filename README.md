@@ -93,9 +93,9 @@ make test
 
 | bench | what it measures | corners |
 |---|---|---|
-| gain | conversion gain at the LO frequency from settled I and Q levels, with the RF phase stepped by 180 degrees, which stops on a schematic core | all |
-| blocker | change of that gain under a -12 dBm available blocker 5 MHz above the LO, with the Gm, core and TIA shares and the peak swings, which stops on a schematic core | slow_cold |
-| function | gain and sideband ratio of I + jQ for a tone 300 kHz above the LO, from a least-squares fit of the tone, its level and a drift | all |
+| gain | conversion gain at the LO frequency from the I and Q levels before and after a 180 degree step of the RF phase, each extrapolated to its settled value, which stops on a schematic core | all |
+| blocker | change of the settled gain under a -12 dBm available blocker 5 MHz above the LO, in two runs whose wanted tone starts at 0.5 us, with the Gm, core and TIA shares and the peak swings, which stops on a schematic core | slow_cold |
+| function | gain and sideband ratio of I + jQ for a tone 300 kHz above the LO, from a least-squares fit of the tone, its level and the TIA's settling tail to the outputs averaged over each LO period | all |
 | iq_mismatch | image rejection from the mismatched LO path and TIA gains, 20 seeds | tt |
 | tia_ac | TIA -3 dB bandwidth, driven through the core's lowest and highest baseband resistance | all |
 | tia_loop | differential and common-mode loop phase margins, with both source resistances | all |

@@ -66,7 +66,7 @@ Fix: each level is extrapolated from three window means 0.1 us apart by the geom
 
 Trapezoidal steps at trtol=20 took a third of the Newton iterations of Gear and read the same DC gain within 0.05 dB at every corner tried, but they shifted the output phase by about 3 degrees, read a sideband ratio of 32.7 dB in `function` at tt where Gear reads 53.6 dB, and under the blocker made the settled level wander by 10% from one window to the next. Gear at trtol=20 held the phase but damped the RF path and read 0.14 dB less gain.
 
-Fix: each deck takes the integration that its figure allows. `gain`, `noise` and `power` read magnitudes only and take trapezoids at trtol=20, `function` takes trapezoids at the default tolerance (gain within 0.04 dB and sideband ratio 53.6 dB against Gear's 64.2 dB), and `blocker`, `lo_windows` and `iq_mismatch` keep Gear.
+Fix: each deck takes the integration that its figure allows. `gain`, `noise` and `power` read magnitudes only and take trapezoids at trtol=20. `function` took trapezoids at the default tolerance first, which matched Gear at tt but read a sideband ratio of 36.6 dB at slow_cold in the clean-clone run of commit 3115ea8, where Gear reads 50.0 dB. With steps of at most 25 ps it reads 53.3, 56.5 and 47.0 dB at tt, slow_cold and fast_cold, and the gain within 0.05 dB of Gear. `blocker`, `lo_windows` and `iq_mismatch` keep Gear.
 
 ## Tone fit leaned on its drift term
 
