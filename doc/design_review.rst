@@ -111,12 +111,12 @@ The cells and benches of the first landed circuit were reviewed in the same way,
      - At 300 kHz the op-amp pair's flicker noise matches its thermal noise, and RF and RCM add 1.3 nV/rtHz.
      - minor
      - Reported, no change. The stretch row (3.0 nV/rtHz) needs about 40% less noise power on both sides, because the RF part alone reads 3.07. A 4000 um input pair lowered the TIA's own output noise by 12% but cut the differential margin to 63.2 degrees.
-     - ``noise`` at tt, baseband contributors referred to the input: pair thermal 1.05, pair flicker 1.38, RF 1.01, RCM 0.82, first-stage loads 0.53, the rest 0.85 nV/rtHz.
+     - ``noise`` at tt, baseband contributors referred to the input in the clean-clone ``.ci/run`` of commit 4910540: pair thermal 1.07, pair flicker 1.40, RF 1.03, RCM 0.83, first-stage loads 0.53, the rest 0.86 nV/rtHz.
    * - C4
      - The op-amp bias is PTAT (13.5 uA at slow_cold against 22.3 uA at tt), and the TIA benches' bias floor was lowered to fit it.
      - minor
      - The bias block has a second reference for the op-amps, a loop that holds one NMOS at a copy of the beta multiplier's current and puts its gate-source voltage plus that current's drop on a source resistor across a second resistor. The two terms move in opposite directions with temperature. With the op-amps now properly biased at slow_cold, the force-and-release event of ``startup`` latched and ``inband_level`` read 34 mV, because the start-up steering devices were too small to carry the tail current. They are now 320 um (doc/failures.md). The TIA benches' bias floor is 2.0 mA.
-     - Op-amp bias 21.9, 19.9, 20.3 and 23.6 uA at tt, slow_cold, slow_hot and fast_cold, and 18.7 to 25.1 uA at the crossed corners (scratch runs). In the clean-clone ``.ci/run`` of commit 3115ea8 the TIA drew 2.83, 2.44, 2.52 and 3.20 mA, ``inband_level`` read 0 mV at slow_cold, and ``startup`` settled in 1.31, 1.58, 1.71 and 1.17 us with no fault at any event. The crossed corners are in doc/corners.md.
+     - Op-amp bias 21.9, 19.9, 20.3 and 23.6 uA at tt, slow_cold, slow_hot and fast_cold, and 18.7 to 25.1 uA at the crossed corners (scratch runs). In the clean-clone ``.ci/run`` of commits 3115ea8 and 4910540 the TIA drew 2.83, 2.44, 2.52 and 3.20 mA, ``inband_level`` read 0 mV at slow_cold, and ``startup`` settled in 1.31, 1.58, 1.71 and 1.17 us with no fault at any event. The crossed corners are in doc/corners.md.
    * - C5
      - The TIA benches held the core's baseband impedance at its tt value at every corner.
      - minor
@@ -135,8 +135,8 @@ The cells and benches of the first landed circuit were reviewed in the same way,
    * - C8
      - CI stayed green while the noise deck timed out; the function decks took about 24 minutes each.
      - serious
-     - Each level of ``gain`` and ``blocker`` is extrapolated to its settled value from three window means, so ``gain`` runs 1.0 us. ``function`` fits the TIA's settling tail with the tone and runs 1.3 us. ``gain``, ``noise`` and ``power`` integrate with trapezoids at trtol=20 and ``function`` with trapezoids at the default tolerance, each checked against Gear (doc/failures.md). ``blocker`` keeps Gear for its two 1.0 us runs, because trapezoids rang under the blocker.
-     - Partly closed. In the clean-clone ``.ci/run`` of commit 3115ea8 the runs took 143 to 184 s for ``gain``, 302 to 412 s for ``function``, 364 s for ``noise``, 87 s for ``power`` and 853 s for ``blocker``, and the whole run took 16 minutes of wall time (80 CPU-minutes). ``blocker`` alone stays above ten minutes and keeps ``minutes = 60``; it is listed in signoff/pending as deck_time.
+     - Each level of ``gain`` and ``blocker`` is extrapolated to its settled value from three window means, so ``gain`` runs 1.0 us. ``function`` fits the TIA's settling tail with the tone and runs 1.3 us. ``gain``, ``noise`` and ``power`` integrate with trapezoids at trtol=20 and ``function`` with trapezoids of at most 25 ps, each checked against Gear (doc/failures.md). ``blocker`` keeps Gear for its two 1.0 us runs, because trapezoids, at 50 ps and at 25 ps steps, made its settled level wander from one window to the next.
+     - Partly closed. In the clean-clone ``.ci/run`` of commit 4910540 the runs took 121 to 152 s for ``gain``, 269 to 368 s for ``function``, 299 s for ``noise``, 62 s for ``power`` and 708 s for ``blocker`` (853 s in that of commit 3115ea8), and the whole run took 13 minutes 40 s of wall time (68 CPU-minutes). ``blocker`` alone stays above ten minutes and keeps ``minutes = 60``; it is listed in signoff/pending as deck_time.
    * - C9
      - R10 and R11 carried R1's result text, and doc/porting.md gave 24 um switches and a 7 mS Gm.
      - minor

@@ -25,21 +25,21 @@ The LO buffers invert, so the gate clock of the I+ switches comes from lo_in, an
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of this revision, with an empty HOME, which ran `signoff run` on every configuration in signoff/. It ended SIGNOFF OPEN for signoff/quadmix.toml, every row it missed being in signoff/pending, and SIGNOFF PASS for signoff/switch_core.toml and signoff/lo_buffer.toml. Every bench that holds the core or the buffers (gain, blocker, function, power, noise, disabled, startup, lo_windows, iq_mismatch) simulates the extracted switch core and LO buffers, with the Gm, bias and TIAs as schematic. The TIA and in-band benches are schematic. None is from the model yet. An earlier full `signoff run signoff/quadmix.toml` read the same values wherever it finished, but stopped `noise` and `function` at fast_cold at signoff's 30-minute limit, so the long decks now carry a longer time-out.
+The figures below come from the clean-clone `.ci/run` of commit 4910540, with an empty HOME, which ran `signoff run` on every configuration in signoff/. It ended SIGNOFF OPEN for signoff/quadmix.toml, every row it missed being in signoff/pending, and SIGNOFF PASS for signoff/switch_core.toml and signoff/lo_buffer.toml. Every bench that holds the core or the buffers (gain, blocker, function, power, noise, disabled, startup, lo_windows, iq_mismatch) simulates the extracted switch core and LO buffers, with the Gm, bias and TIAs as schematic. The TIA and in-band benches are schematic. None is from the model yet.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
-| conversion gain | 12 to 16 dB | 14.61 | 13.52 | 13.63 | 15.08 | met |
-| blocker desense | at least -1 dB | | -1.33 | | | open, three attempts |
-| image rejection, worst of 20 seeds | at least 30 dB | 39.3 | | | | met |
-| TIA bandwidth, 888 / 1210 ohm source | 0.9 to 1.8 MHz | 1.269 / 1.275 | 1.051 / 1.057 | 1.037 / 1.043 | 1.578 / 1.584 | met |
-| input-referred noise at 300 kHz (.noise estimate) | at most 4.0 nV/rtHz | 3.90 | | | | met |
-| power | at most 18 mW | 16.91 | | | | met |
-| function gain at 300 kHz offset | 12 to 16 dB | 14.46 | | | | met |
-| function sideband ratio | at least 30 dB | 53.6 | 47.1 | 44.1 | 60.3 | met |
-| TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | 78.1 / 76.4 | 77.5 / 75.4 | 80.0 / 77.8 | 75.6 / 74.2 | met |
-| TIA common-mode phase margin | at least 45 deg | 71.8 | 73.1 | 78.1 | 70.4 | met |
-| bias start-up | at most 20 us | 1.14 | 1.34 | 1.44 | 1.07 | met |
+| conversion gain | 12 to 16 dB | 14.71 | 13.64 | 13.74 | 15.05 | met |
+| blocker desense | at least -1 dB | | -1.44 | | | open, three attempts |
+| image rejection, worst of 20 seeds | at least 30 dB | 39.5 | | | | met |
+| TIA bandwidth, 888 / 1210 ohm source | 0.9 to 1.8 MHz | 1.269 / 1.275 | 1.058 / 1.063 | 1.037 / 1.043 | 1.577 / 1.584 | met |
+| input-referred noise at 300 kHz (.noise estimate) | at most 4.0 nV/rtHz | 3.91 | | | | met |
+| power | at most 18 mW | 17.00 | | | | met |
+| function gain at 300 kHz offset | 12 to 16 dB | 14.50 | | | | met |
+| function sideband ratio | at least 30 dB | 53.3 | 56.5 | 73.3 | 47.0 | met |
+| TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | 77.4 / 75.6 | 80.3 / 78.5 | 80.0 / 77.9 | 74.7 / 73.2 | met |
+| TIA common-mode phase margin | at least 45 deg | 70.9 | 72.3 | 78.1 | 69.2 | met |
+| bias start-up | at most 20 us | 1.31 | 1.58 | 1.71 | 1.17 | met |
 | model gain agreement | at most 0.5 dB | | | | | not built |
 | model IIP3 | at least -4 dBm | | | | | not built |
 
@@ -48,14 +48,14 @@ The design adds rows of its own, in the same configuration and in the drawn bloc
 | row | limit | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
 | LO window gap, drawn buffers and core | at least 0 ps | 10.75 | 24.71 | 23.28 | 4.14 | met |
-| disabled supply, LO running | at most 10 uA | 1.38 | 0.18 | 1.98 | 1.35 | met |
+| disabled supply, LO running | at most 10 uA | 1.38 | 0.16 | 1.89 | 1.35 | met |
 | TIA in-band level fall | at most 5 mV | | 0 | | | met |
 | path resistance, drawn core (signoff/switch_core.toml) | at most 70 ohm | 38.7 | 64.7 | 66.7 | 28.0 | met |
 | window gap, drawn buffer with the schematic core as load (signoff/lo_buffer.toml) | at least 0 ps | 15.20 | 33.61 | 31.66 | 6.13 | met |
 
 The drawn buffer reads wider gaps with the schematic core as its load, because that core has none of the LO lines' wiring capacitance. The row on the drawn buffers and core together is the one that holds for the product.
 
-The blocker row splits at slow_cold into -0.97 dB in the Gm's current into the core, -0.35 dB in the core's conversion and -0.01 dB in the TIA. The stretch rows are not met: the noise stretch (3.0 nV/rtHz) reads 3.90 (RF part 3.07, baseband part 2.41), and the model IIP3 stretch (0 dBm) waits for the model. The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis, and its RF part is referred by the current that each source drives into the TIA inputs. The crossed corners are in doc/corners.md.
+The blocker row splits at slow_cold into -1.07 dB in the Gm's current into the core, -0.38 dB in the core's conversion and 0.00 dB in the TIA. The stretch rows are not met: the noise stretch (3.0 nV/rtHz) reads 3.91 (RF part 3.07, baseband part 2.43), and the model IIP3 stretch (0 dBm) waits for the model. The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis, and its RF part is referred by the current that each source drives into the TIA inputs. In a run without mismatch the function sideband ratio moves with the integration method (from 36.6 to 56.5 dB at slow_cold, doc/failures.md), so it shows the quadrature order with margin rather than the circuit's own image. The image from mismatch is the image-rejection row. The crossed corners are in doc/corners.md.
 
 ## Layout
 
@@ -113,17 +113,17 @@ Every bench is a plain ngspice deck in benches/. The LO comes from 50 ohm source
 
 ## Simulation time
 
-A whole-mixer transient costs about 2.5 ms per Newton iteration, most of it in the PSP model, and needs about 45 accepted time points per LO period at reltol 1e-3 with gear integration. With every core busy, the clean-clone run took these times for its longest decks, read from each run's `rusage`:
+A whole-mixer transient costs about 1.5 to 2.5 ms per Newton iteration, most of it in the PSP model. The long decks therefore keep their records short and choose their integration by what they measure. `gain` and `blocker` extrapolate each level to its settled value from three window means, so they need not wait out the TIA's settling. `function` fits the TIA's settling tail with its tone. `gain`, `noise` and `power` read magnitudes only and integrate with trapezoids at a wide truncation tolerance, a third of Gear's Newton iterations. `function` takes trapezoids with steps of at most 25 ps, which keep the I and Q windows in step. `blocker` keeps Gear, because trapezoids rang under the blocker. doc/failures.md gives the comparisons with Gear behind each choice. The clean-clone run of commit 4910540 took these times, read from each run's `rusage`:
 
-| deck | simulated time | tt | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|---|
-| gain | 1.6 us | 1372 s | 1154 s | 1037 s | 1741 s |
-| function | 1.8 us | 1549 s | 1341 s | 1213 s | 1893 s |
-| blocker | 2 x 1.6 us | | 2415 s | | |
-| noise | 1.5 us and the held .noise | 1877 s | | | |
-| power | 0.5 us | 420 s | | | |
+| deck | simulated time | integration | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| gain | 1.0 us | trapezoids, trtol 20 | 138 s | 130 s | 121 s | 152 s |
+| function | 1.3 us | trapezoids, 25 ps steps | 339 s | 284 s | 269 s | 368 s |
+| blocker | 2 x 1.0 us | Gear | | 708 s | | |
+| noise | 1.5 us and the held .noise | trapezoids, trtol 20 | 299 s | | | |
+| power | 0.5 us | trapezoids, trtol 20 | 62 s | | | |
 
-signoff stops a run at 30 minutes, so gain, function, blocker and noise carry `minutes = 60` in signoff/quadmix.toml. Every other deck takes a few minutes or less. The clean-clone `.ci/run` with an empty HOME took 54 minutes of wall time on 8 cores (301 CPU-minutes), most of it in signoff/quadmix.toml (51 minutes of spec and 53 s for the planted start-up fault). Gear at reltol 2e-3 took 25% fewer iterations on `gain` at tt and read 0.044 dB lower, and trapezoidal integration 35% fewer and 0.007 dB different, but neither was tried at the other corners, so both decks keep gear at 1e-3.
+Every other deck takes a minute or less. `blocker` alone runs longer than ten minutes (853 s in the clean-clone run of commit 3115ea8), so it carries `minutes = 60` in signoff/quadmix.toml and stays in signoff/pending as deck_time. The clean-clone `.ci/run` with an empty HOME took 13 minutes 40 s of wall time on 8 cores (68 CPU-minutes), against 54 minutes before the decks were shortened.
 
 ## Documents
 

@@ -60,13 +60,13 @@ Fix: each output PMOS gate sits on a diode fed by a fixed sink less a mirrored c
 
 `gain` took the mean of each level over the 0.2 us that ended 0.8 us after the phase step, about five TIA time constants. The outputs were still closing on their levels by geometric steps (ratio 0.46 to 0.52 per 0.1 us), so the gain read 0.05 dB low at tt and about 0.1 dB low at slow_hot. `blocker` compared two runs at the same late window, but the TIA settles faster under the blocker (ratio 0.45 against 0.52 per 0.1 us at slow_cold), so the quiet level was the more unsettled one and the loss read smaller than it is. A 2 us run at slow_cold with the blocker and a step at 0.5 us settled 1.49 dB below the quiet level, where the deck had read 1.33 dB.
 
-Fix: each level is extrapolated from three window means 0.1 us apart by the geometric series of the settling, with the ratio taken from the I and Q steps together, and each deck checks that the ratio is one of the TIA. `blocker` starts its wanted tone at 0.5 us, after the blocker's own start has settled, and reads the level after it. It now reads -1.38 dB at slow_cold.
+Fix: each level is extrapolated from three window means 0.1 us apart by the geometric series of the settling, with the ratio taken from the I and Q steps together, and each deck checks that the ratio is one of the TIA. `blocker` starts its wanted tone at 0.5 us, after the blocker's own start has settled, and reads the level after it. It read -1.38 dB at slow_cold, and -1.44 dB once the op-amps had their new reference (clean-clone runs of commits 3115ea8 and 4910540).
 
 ## Trapezoidal integration moved the I and Q windows
 
 Trapezoidal steps at trtol=20 took a third of the Newton iterations of Gear and read the same DC gain within 0.05 dB at every corner tried, but they shifted the output phase by about 3 degrees, read a sideband ratio of 32.7 dB in `function` at tt where Gear reads 53.6 dB, and under the blocker made the settled level wander by 10% from one window to the next. Gear at trtol=20 held the phase but damped the RF path and read 0.14 dB less gain.
 
-Fix: each deck takes the integration that its figure allows. `gain`, `noise` and `power` read magnitudes only and take trapezoids at trtol=20. `function` took trapezoids at the default tolerance first, which matched Gear at tt but read a sideband ratio of 36.6 dB at slow_cold in the clean-clone run of commit 3115ea8, where Gear reads 50.0 dB. With steps of at most 25 ps it reads 53.3, 56.5 and 47.0 dB at tt, slow_cold and fast_cold, and the gain within 0.05 dB of Gear. `blocker`, `lo_windows` and `iq_mismatch` keep Gear.
+Fix: each deck takes the integration that its figure allows. `gain`, `noise` and `power` read magnitudes only and take trapezoids at trtol=20. `function` took trapezoids at the default tolerance first, which matched Gear at tt but read a sideband ratio of 36.6 dB at slow_cold in the clean-clone run of commit 3115ea8, where Gear reads 50.0 dB. With steps of at most 25 ps it reads 53.3, 56.5 and 47.0 dB at tt, slow_cold and fast_cold, and the gain within 0.05 dB of Gear. `blocker`, `lo_windows` and `iq_mismatch` keep Gear. Trapezoids with 25 ps steps still made the blocked level wander by 1.5% between windows in a 3 us study run at slow_cold, against 0.5% with Gear.
 
 ## Tone fit leaned on its drift term
 
