@@ -186,7 +186,7 @@ The architecture is the plan's. These sizes and levels differ from it, and later
      - about 0.8, measured on the gm block into 100 ohm loads. The pair's and the feed's output conductance and the level resistors load the drain. The degeneration (29 ohm per half) was set so that the delivered Gm is near 6 mS at tt.
    * - TIA bias current at slow_cold
      - 20 uA
-     - about 12 uA. The constant-gm bias is PTAT, so the op-amps run on less current when cold. Bandwidth and both margins still hold there.
+     - 19.9 uA, from a reference of its own in the bias block (C4). The op-amps first took the constant-gm bias, a PTAT current of about 13 uA at slow_cold.
    * - Op-amp input-referred noise
      - 1.5 nV/rtHz
      - 3.0 nV/rtHz at tt with 0.55 mA per input device. Even with no flicker noise the pair gives about 1.7 nV/rtHz at that current, which is one reason the noise row is open.
