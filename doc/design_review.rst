@@ -189,7 +189,7 @@ The architecture is the plan's. These sizes and levels differ from it, and later
      - 19.9 uA, from a reference of its own in the bias block (C4). The op-amps first took the constant-gm bias, a PTAT current of about 13 uA at slow_cold.
    * - Op-amp input-referred noise
      - 1.5 nV/rtHz
-     - 3.0 nV/rtHz at tt with 0.55 mA per input device. Even with no flicker noise the pair gives about 1.7 nV/rtHz at that current, which is one reason the noise row is open.
+     - 3.0 nV/rtHz at tt with 0.55 mA per input device. Even with no flicker noise the pair gives about 1.7 nV/rtHz at that current, which is one reason the noise stretch row is not met.
    * - Op-amp output clamps
      - none
      - An NMOS from each output to vss, gated by the opposite input, for S1.
