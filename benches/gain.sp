@@ -34,7 +34,7 @@ if t_end < 0.999e-6
 end
 
 * window averages before and after the step
-* Each window holds 92 whole LO periods. Three windows end at each step.
+* Each window holds 92 whole LO periods. Three windows end at the step and three at the stop time.
 let i_out = v(bb_ip) - v(bb_in)
 let q_out = v(bb_qp) - v(bb_qn)
 meas tran i_first_a avg i_out from=0.2u to=0.3u
