@@ -7,8 +7,13 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/layout/switch_core.gds build/layout/lo_buffer.gds
 EXTRACTED := build/extracted/switch_core.merged.spice build/extracted/lo_buffer.merged.spice
+PLOT := $(PYTHON) scripts/datasheet_plots.py
+RESPONSE_SIM := signoff sim $(CONFIG) tia_ac --corner tt,slow_cold,fast_cold -j 2 --out build/plots/tia_ac
+IMAGE_SIM := signoff sim $(CONFIG) iq_mismatch --corner tt --samples 20 -j 2 --out build/plots/iq_mismatch
+NOISE_SIM := signoff sim $(CONFIG) noise --corner tt -j 1 --out build/plots/noise
+BLOCKER_SIM := signoff sim $(CONFIG) model blocker --corner slow_cold -j 2 --out build/plots/blocker
 
-.PHONY: all packages test layout extracted pictures mixer bench study crossed noise_injection signoff pending clean
+.PHONY: all packages test layout extracted pictures plots plot_response plot_image plot_noise plot_blocker mixer bench study crossed noise_injection signoff pending clean
 
 all: test extracted mixer
 
@@ -38,6 +43,33 @@ build/extracted/%.merged.spice: build/layout/%.gds scripts/merge_fingers.py
 pictures: layout
 	$(KLAYOUT_PYTHON) scripts/layout_picture.py build/layout/switch_core.gds doc/switch_core.png --width 1200 --height 330
 	$(KLAYOUT_PYTHON) scripts/layout_picture.py build/layout/lo_buffer.gds doc/lo_buffer.png --width 800 --height 450
+
+# draw the datasheet's plots into doc/plots and remake the layout pictures beside them
+# Each plot's simulations use two cores at most, so the plots are made one after another.
+plots: pictures plot_response plot_image plot_noise plot_blocker
+.NOTPARALLEL: plots
+
+# TIA baseband response at three corners
+plot_response: packages
+	$(RESPONSE_SIM)
+	$(PLOT) response build/plots/tia_ac doc/plots/baseband_response.png --target $@ --command "$(RESPONSE_SIM)"
+
+# image rejection of the 20 fixed-seed mismatch samples
+plot_image: packages extracted
+	$(IMAGE_SIM)
+	$(PLOT) image build/plots/iq_mismatch doc/plots/image_rejection.png --samples 20 --target $@ --command "$(IMAGE_SIM)"
+
+# input-referred noise against baseband offset
+plot_noise: packages extracted
+	$(NOISE_SIM)
+	$(PLOT) noise build/plots/noise doc/plots/noise.png --target $@ --command "$(NOISE_SIM)"
+
+# gain change against blocker level on the model at slow_cold, with the blocker bench's point
+# The sweep also records the model's two-tone intercept against tone level in doc/model_sweep.csv.
+plot_blocker: packages extracted
+	$(BLOCKER_SIM)
+	$(PYTHON) scripts/model_sweep.py build/plots/blocker/spec/model/slow_cold/coefficients.txt --output doc/model_sweep.csv --run "make plot_blocker at commit $$(git rev-parse --short HEAD)"
+	$(PLOT) blocker build/plots/blocker doc/plots/blocker_desense.png --sweep doc/model_sweep.csv --target $@ --command "$(BLOCKER_SIM)"
 
 # run the whole mixer at one corner and print its figures
 mixer: packages extracted

@@ -202,5 +202,39 @@ let vn_rf_nv = $vn_rf_nv
 let vn_bb_nv = bb_output_nv / $referral_gain
 let vn_nv = sqrt(vn_rf_nv^2 + vn_bb_nv^2)
 print bb_output_nv vn_rf_nv vn_bb_nv vn_nv
+
+* sweep the lone TIA's transimpedance
+* An ac sweep spreads its points evenly up to its stop, while a noise sweep steps up from its start
+* and may end short of it. So the ac sweep stops at the noise sweep's last point, 30k*10^(20/11).
+let sweep_stop = 30e3 * 10^(20/11)
+ac dec 11 30k $&sweep_stop
+let tia_response = mag(v(alone_out_p) - v(alone_out_n))
+meas ac response_300k find tia_response at=300k
+set response_300k = "$&response_300k"
+set response_plot = $curplot
+
+* baseband part against offset
+* A swept .noise adds a plot of integrated noise after the spectrum, so step back to the spectrum.
+noise v(alone_out_p, alone_out_n) inorton dec 11 30k 2meg
+setplot previous
+let offset_gain = $referral_gain * {$response_plot}.tia_response / $response_300k
+if length(offset_gain) <> length(onoise_spectrum)
+  echo "error: the response and the noise sweeps differ in length"
+else
+  let grid_error = maximum(abs(frequency / real({$response_plot}.frequency) - 1))
+  if grid_error > 1e-5
+    echo "error: the response and the noise sweeps differ in frequency by $&grid_error"
+  end
+end
+
+* refer each offset through its own gain
+* The transient gives the conversion gain at 300 kHz alone. At another offset that gain is scaled by
+* the lone TIA's transimpedance there over its value at 300 kHz, as the TIA with the core's source
+* impedance sets the baseband shape. The RF part is taken at f_LO, so it is the same at every offset.
+let output_noise_nv = onoise_spectrum * 1e9
+let baseband_part_nv = output_noise_nv / offset_gain
+let rf_part_nv = baseband_part_nv * 0 + $vn_rf_nv
+let total_nv = sqrt(rf_part_nv^2 + baseband_part_nv^2)
+wrdata noise_offset.txt output_noise_nv offset_gain rf_part_nv baseband_part_nv total_nv
 rusage
 .endc

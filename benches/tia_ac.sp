@@ -41,6 +41,7 @@ if idle_ma > 2.0
 end
 ac dec 100 10k 100meg
 let zt_db = db(v(out_p) - v(out_n))
+wrdata tia_response_low.txt zt_db
 meas ac low_zt_db find zt_db at=10k
 let low_edge_db = low_zt_db - 3
 meas ac low_f3db when zt_db=low_edge_db fall=1
@@ -69,6 +70,7 @@ if idle_ma > 2.0
 end
 ac dec 100 10k 100meg
 let zt_db = db(v(out_p) - v(out_n))
+wrdata tia_response_high.txt zt_db
 meas ac high_zt_db find zt_db at=10k
 let high_edge_db = high_zt_db - 3
 meas ac high_f3db when zt_db=high_edge_db fall=1

@@ -1,0 +1,51 @@
+Transconductor two-tone response at RF
+
+Vsupply vdd 0 {vdd}
+Venable en 0 {vdd}
+
+* bias block, its TIA outputs loaded
+Xbias vdd 0 en gm_bias tia_i_bias tia_q_bias bias
+Rtia_i_bias vdd tia_i_bias 10k
+Rtia_q_bias vdd tia_q_bias 10k
+
+* two tones from the 100 ohm differential source
+* The tones sit 5 MHz either side of the LO frequency, so the tones and both third-order products
+* repeat every 200 ns.
+.param tone_low=915e6 tone_high=925e6
+Vlow_p rf_source_p high_p sin(0 {tone_amp/2} {tone_low})
+Vhigh_p high_p 0 sin(0 {tone_amp/2} {tone_high})
+Vlow_n rf_source_n high_n sin(0 {-tone_amp/2} {tone_low})
+Vhigh_n high_n 0 sin(0 {-tone_amp/2} {tone_high})
+Rsource_p rf_source_p rf_p 50
+Rsource_n rf_source_n rf_n 50
+
+* transconductor into the core's RF input
+* A closed path of the drawn core into the TIA's virtual ground reads 28 to 67 ohm over the corners,
+* and 50 ohm per side stands for it.
+Xdut vdd 0 rf_p rf_n out_p out_n gm_bias gm
+Rload_p out_p 0 {load_r}
+Rload_n out_n 0 {load_r}
+
+.control
+set num_threads=1
+save v(rf_p) v(rf_n) v(out_p) v(out_n) i(vsupply)
+tran 20p 300n 0 20p
+
+* check the stop time
+let t_end = time[length(time)-1]
+if t_end < 299.9e-9
+  echo "error: the two-tone run stopped at $&t_end s"
+end
+
+* check the bias
+meas tran supply_avg avg i(vsupply) from=100n to=300n
+let supply_ma = -supply_avg * 1e3
+print supply_ma
+
+* write the input and output voltages on an even grid
+let rf_in = v(rf_p) - v(rf_n)
+let out_diff = v(out_p) - v(out_n)
+linearize rf_in out_diff
+wrdata two_tone.txt rf_in out_diff
+rusage time
+.endc

@@ -1,0 +1,76 @@
+// Quadrature mixer model
+
+// The model works on the complex envelope of the differential RF voltage at the block input,
+// taken about the LO frequency (rf_i + j rf_q), and gives the differential baseband outputs.
+// Every coefficient comes from block simulations and is set by the bench before the first clock.
+module quadmix #(
+  parameter real STEP_S = 1.0e-9
+) (
+  input  logic clock,
+  input  real  rf_i,
+  input  real  rf_q,
+  output real  bb_i,
+  output real  bb_q
+);
+
+  localparam real PI = 3.14159265358979;
+  localparam real CONVERSION = 1.41421356237310 / PI;
+
+  // transconductor, envelope form
+  real gm_linear_re, gm_linear_im;
+  real gm_cubic_re, gm_cubic_im;
+  real gm_limit_v;
+
+  // switch core
+  real core_loss_re, core_loss_im;
+
+  // TIA
+  real tia_gain_ohm;
+  real tia_pole_hz;
+  real tia_limit_v;
+
+  real drive_re, drive_im, drive_power, drive_scale;
+  real current_re, current_im;
+  real baseband_re, baseband_im;
+  real decay;
+  real tia_i = 0.0;
+  real tia_q = 0.0;
+
+  initial begin
+    bb_i = 0.0;
+    bb_q = 0.0;
+  end
+
+  always @(posedge clock) begin
+    // hold the drive at the cubic's turning point
+    drive_power = rf_i * rf_i + rf_q * rf_q;
+    drive_scale = 1.0;
+    if (drive_power > gm_limit_v * gm_limit_v)
+      drive_scale = gm_limit_v / $sqrt(drive_power);
+    drive_re = rf_i * drive_scale;
+    drive_im = rf_q * drive_scale;
+    drive_power = drive_re * drive_re + drive_im * drive_im;
+
+    // transconductor, i = g1 x + g3 |x|^2 x
+    current_re = gm_linear_re * drive_re - gm_linear_im * drive_im
+               + drive_power * (gm_cubic_re * drive_re - gm_cubic_im * drive_im);
+    current_im = gm_linear_re * drive_im + gm_linear_im * drive_re
+               + drive_power * (gm_cubic_re * drive_im + gm_cubic_im * drive_re);
+
+    // switch core, sqrt(2)/pi with the measured loss
+    baseband_re = CONVERSION * (core_loss_re * current_re - core_loss_im * current_im);
+    baseband_im = CONVERSION * (core_loss_re * current_im + core_loss_im * current_re);
+
+    // TIA pole, exact for a drive held over one step
+    decay = $exp(-2.0 * PI * tia_pole_hz * STEP_S);
+    tia_i = decay * tia_i + (1.0 - decay) * tia_gain_ohm * baseband_re;
+    tia_q = decay * tia_q + (1.0 - decay) * tia_gain_ohm * baseband_im;
+
+    // TIA output limit
+    // The transistors hold their gain within 0.05 dB up to 1 dB below the limit and then clip
+    // sharply, so the limit is a hard one.
+    bb_i = (tia_i > tia_limit_v) ? tia_limit_v : ((tia_i < -tia_limit_v) ? -tia_limit_v : tia_i);
+    bb_q = (tia_q > tia_limit_v) ? tia_limit_v : ((tia_q < -tia_limit_v) ? -tia_limit_v : tia_q);
+  end
+
+endmodule

@@ -1,0 +1,313 @@
+"""Model bench"""
+
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import model_fit
+from measure import MeasurementError, period_means, read_columns, read_number, run_folder, tone_fit
+
+ROOT = Path(__file__).resolve().parent.parent
+LO_HZ = 920e6
+TONE_OFFSET_HZ = 300e3
+
+# transconductor two-tone runs
+# Available power of each tone; the lowest level gives the block's own intercept.
+GM_LEVELS_DBM = (-25, -20, -15)
+GM_TONES_HZ = (915e6, 925e6)
+GM_PRODUCTS_HZ = (905e6, 935e6)
+GM_LOAD_OHM = 50
+GM_STEP_S = 20e-12
+GM_START_S = 100e-9
+
+# whole-mixer runs
+# The small in-band level sets the core's loss, and the large one, 3 to 4 dB into compression at
+# every corner, the TIA's output limit. The tone run at -40 dBm is the transistor gain that the
+# model is held to.
+SMALL_DBM = -30
+LARGE_DBM = -17
+COMPARE_DBM = -40
+TONE_START_S = 0.3e-6
+TONE_STOP_S = 1.2e-6
+
+# TIA pole fit
+TIA_FIT_HIGHEST_HZ = 3e6
+
+# model runs
+MODEL_SETTLE_S = 3e-6
+MODEL_RECORD_S = 10e-6
+MODEL_STEP_S = 1e-9
+TWO_TONE_DBM = -30
+TWO_TONE_OFFSETS_HZ = (5.3e6, 10.3e6)
+PRODUCT_OFFSET_HZ = 2 * TWO_TONE_OFFSETS_HZ[0] - TWO_TONE_OFFSETS_HZ[1]
+LIMIT_SEARCH_V = (0.02, 5.0)
+
+
+def log(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def top_level(folder):
+    """The TIA and whole-mixer subcircuits without their includes, which the netlist replaces."""
+    lines = []
+    for name in ("tia.spice", "quadmix.spice"):
+        for line in (ROOT / "cells" / name).read_text().splitlines():
+            if not line.lower().startswith(".include"):
+                lines.append(line)
+    path = folder / "top.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_deck(folder, template, parts, parameters, top):
+    """A run folder with the template deck behind the corner's header, the cells and the bench parts."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / "benches" / "model" / template).read_text().splitlines()
+    head = [text[0], f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}", f".include {top}"]
+    head += [f".include {ROOT / 'benches' / 'parts' / part}" for part in parts]
+    head += [f".param {name}={value:.9g}" for name, value in parameters.items()]
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join(head + text[1:]) + "\n")
+    return deck
+
+
+FAILED = re.compile(r"\berror\b|fatal|timestep too small|aborted|interrupted|no such command|undefined parameter|"
+                    r"unable to open|is not a valid|too (few|many) parameters|failed!", re.IGNORECASE)
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def read_log(text, needed, name):
+    """The named values that a run printed; an error line or a missing value fails."""
+    errors = [line for line in text.splitlines() if FAILED.search(line)]
+    if errors:
+        raise MeasurementError(f"{name}: {errors[0].strip()}")
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    missing = [value for value in needed if value not in values]
+    if missing:
+        raise MeasurementError(f"{name}: the log holds no value of {', '.join(missing)}")
+    return values
+
+
+def simulate(deck, needed):
+    """Run one deck in its folder and return the named values that it printed."""
+    folder = deck.parent
+    log(f"running {folder.name}")
+    result = subprocess.run(["ngspice", "-b", "-o", "deck.log", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasurementError(f"{folder.name}: ngspice exited with {result.returncode}; see {folder}/deck.log")
+    if not (folder / "deck.log").is_file():
+        raise MeasurementError(f"{folder.name}: ngspice wrote no log")
+    values = read_log((folder / "deck.log").read_text(errors="replace"), needed, folder.name)
+    log(f"finished {folder.name}")
+    return values
+
+
+def gm_runs(base, top):
+    """Two-tone records of the transconductor, one run for each level."""
+    levels = []
+    for dbm in GM_LEVELS_DBM:
+        folder = base / f"gm_{-dbm}dbm"
+        deck = write_deck(folder, "gm_two_tone.sp", [], {"tone_amp": model_fit.emf_peak(dbm), "load_r": GM_LOAD_OHM}, top)
+        simulate(deck, ["supply_ma"])
+        time, (rf_in, out_diff) = read_columns(folder / "two_tone.txt", 2, least=100)
+        start = int(round(GM_START_S / GM_STEP_S))
+        count = int(round(1 / math.gcd(*[int(f) for f in GM_TONES_HZ + GM_PRODUCTS_HZ]) / GM_STEP_S))
+        if time.size < start + count:
+            raise MeasurementError(f"{folder.name}: the record holds {time.size} samples, fewer than {start + count}")
+        # take the current that circulates through the core, into out_p and back from out_n
+        rf_in, out_current = rf_in[start:start + count], out_diff[start:start + count] / (2 * GM_LOAD_OHM)
+        low, high = model_fit.phasors(rf_in, GM_STEP_S, GM_TONES_HZ)
+        outputs = model_fit.phasors(out_current, GM_STEP_S, GM_TONES_HZ + GM_PRODUCTS_HZ)
+        levels.append((dbm, (low, high), outputs))
+    return levels
+
+
+def tia_run(base, top):
+    folder = base / "tia"
+    deck = write_deck(folder, "tia_response.sp", ["core_source.sp"], {}, top)
+    simulate(deck, ["idle_ma"])
+    frequency, (real_part, imaginary_part) = read_columns(folder / "transimpedance.txt", 2, least=10)
+    return model_fit.fit_single_pole(frequency, real_part + 1j * imaginary_part, TIA_FIT_HIGHEST_HZ)
+
+
+def level_run(base, top, dbm):
+    folder = base / f"level_{-dbm}dbm"
+    deck = write_deck(folder, "mixer_level.sp", ["rig.sp", "lo_running.sp"], {"rf_amp": model_fit.emf_peak(dbm)}, top)
+    values = simulate(deck, ["rf_amp_v", "i_level", "q_level"])
+    return values["rf_amp_v"], complex(values["i_level"], values["q_level"])
+
+
+def tone_run(base, top):
+    folder = base / f"tone_{-COMPARE_DBM}dbm"
+    deck = write_deck(folder, "mixer_tone.sp", ["rig.sp", "lo_running.sp"], {"rf_amp": model_fit.emf_peak(COMPARE_DBM)}, top)
+    simulate(deck, ["rf_amp_v"])
+    time, (i_out, q_out) = read_columns(folder / "baseband.txt", 2)
+    amplitude = read_number(folder / "rf_amplitude.txt")
+    time, (i_out, q_out) = period_means(time, [i_out, q_out], 1 / LO_HZ, TONE_START_S, TONE_STOP_S)
+    wanted, _, _ = tone_fit(time, i_out + 1j * q_out, TONE_OFFSET_HZ)
+    return amplitude, abs(wanted) / amplitude
+
+
+class Model:
+    """The SystemVerilog model, compiled once and run in Icarus."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.program = folder / "quadmix.vvp"
+        sources = [str(ROOT / "model" / "quadmix.sv"), str(ROOT / "model" / "quadmix_bench.sv")]
+        result = subprocess.run(["iverilog", "-g2012", "-o", str(self.program)] + sources, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise MeasurementError(f"iverilog failed: {result.stderr.strip()}")
+        self.runs = 0
+
+    def run(self, coefficients, tones, settle=MODEL_SETTLE_S, record=MODEL_RECORD_S):
+        """Outputs I + jQ over the record for up to two tones given as (offset in Hz, amplitude in V)."""
+        tones = list(tones) + [(0.0, 0.0)] * (2 - len(tones))
+        self.runs += 1
+        output = self.folder / f"model_{self.runs}.txt"
+        arguments = [f"+{name}={value:.15e}" for name, value in coefficients.items()]
+        arguments += [f"+tone_a_hz={tones[0][0]:.15e}", f"+tone_a_v={tones[0][1]:.15e}"]
+        arguments += [f"+tone_b_hz={tones[1][0]:.15e}", f"+tone_b_v={tones[1][1]:.15e}"]
+        arguments += [f"+settle_s={settle:.15e}", f"+record_s={record:.15e}", f"+output={output}"]
+        result = subprocess.run(["vvp", "-n", str(self.program)] + arguments, capture_output=True, text=True)
+        if result.returncode != 0 or "wrote" not in result.stdout:
+            raise MeasurementError(f"the model run failed: {(result.stdout + result.stderr).strip()[-300:]}")
+        table = np.loadtxt(output, ndmin=2)
+        expected = int(round(record / MODEL_STEP_S))
+        if table.shape != (expected, 2) or not np.all(np.isfinite(table)):
+            raise MeasurementError(f"{output} does not hold {expected} finite rows of I and Q")
+        return table[:, 0] + 1j * table[:, 1]
+
+
+def fit_limit(model, coefficients, amplitude, target):
+    """The TIA output limit at which the model's settled in-band output matches `target` at `amplitude`."""
+
+    def level(limit):
+        settled = model.run(dict(coefficients, tia_limit_v=limit), [(0.0, amplitude)], settle=2e-6, record=100e-9)
+        return abs(np.mean(settled))
+
+    low, high = LIMIT_SEARCH_V
+    if level(high) < abs(target):
+        raise MeasurementError(f"the in-band level at {LARGE_DBM} dBm shows less compression than a {high} V limit gives, so the limit cannot be fitted")
+    if level(low) > abs(target):
+        raise MeasurementError(f"the in-band level at {LARGE_DBM} dBm is below what a {low} V limit gives")
+    # bisect on a log scale
+    for _ in range(30):
+        middle = math.sqrt(low * high)
+        if level(middle) < abs(target):
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def main():
+    folder = run_folder()
+    base = folder / "runs"
+    base.mkdir(parents=True, exist_ok=True)
+    top = top_level(base)
+    log(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, runs in {base}")
+
+    # run the blocks and the whole mixer
+    # The three whole-mixer runs take minutes each and run side by side; the block runs share a fourth worker.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        small = pool.submit(level_run, base, top, SMALL_DBM)
+        large = pool.submit(level_run, base, top, LARGE_DBM)
+        compare = pool.submit(tone_run, base, top)
+
+        def blocks():
+            return gm_runs(base, top), tia_run(base, top)
+
+        block = pool.submit(blocks)
+        failures = []
+        for job in (small, large, compare, block):
+            try:
+                job.result()
+            except (MeasurementError, OSError) as error:
+                failures.append(str(error))
+        if failures:
+            raise MeasurementError("; ".join(failures))
+    (small_amplitude, small_level), (large_amplitude, large_level) = small.result(), large.result()
+    compare_amplitude, transistor_gain = compare.result()
+    gm_levels, (tia_gain, tia_pole, tia_fit_error) = block.result()
+
+    # fit the transconductor
+    gm_linear, gm_cubic = model_fit.fit_cubic([(inputs, outputs) for _, inputs, outputs in gm_levels])
+    dbm, (low, high), outputs = gm_levels[0]
+    divider = (abs(low) + abs(high)) / 2 / model_fit.emf_peak(dbm)
+    gm_iip3 = model_fit.available_dbm(model_fit.measured_intercept(low, high, outputs) / divider)
+    fit_iip3 = model_fit.available_dbm(model_fit.cubic_intercept(gm_linear, gm_cubic) / divider)
+    log(f"transconductor g1 {abs(gm_linear) * 1e3:.3f} mS, own IIP3 {gm_iip3:.2f} dBm, fitted {fit_iip3:.2f} dBm")
+    if abs(fit_iip3 - gm_iip3) > 1:
+        raise MeasurementError(f"the cubic fit gives an IIP3 of {fit_iip3:.2f} dBm against the transconductor's own {gm_iip3:.2f} dBm")
+    gm_limit = model_fit.turning_point(gm_linear, gm_cubic)
+
+    # set the core's loss from the small in-band level
+    small_gain = small_level / small_amplitude
+    core_loss = small_gain / (gm_linear * model_fit.CONVERSION * tia_gain)
+    coefficients = {
+        "gm_linear_re": gm_linear.real, "gm_linear_im": gm_linear.imag,
+        "gm_cubic_re": gm_cubic.real, "gm_cubic_im": gm_cubic.imag,
+        "gm_limit_v": min(gm_limit, 1e3),
+        "core_loss_re": core_loss.real, "core_loss_im": core_loss.imag,
+        "tia_gain_ohm": tia_gain, "tia_pole_hz": tia_pole,
+    }
+
+    # fit the TIA output limit to the large in-band level
+    model = Model(folder)
+    coefficients["tia_limit_v"] = fit_limit(model, coefficients, large_amplitude, large_level)
+    log(f"core loss {20 * math.log10(abs(core_loss)):.3f} dB, TIA {tia_gain:.1f} ohm to {tia_pole / 1e6:.3f} MHz, limit {coefficients['tia_limit_v']:.4f} V")
+
+    # keep the coefficients for longer records on the model
+    lines = [f"{name} {value:.9e}" for name, value in coefficients.items()]
+    lines.append(f"input_divider {compare_amplitude / model_fit.emf_peak(COMPARE_DBM):.9e}")
+    (folder / "coefficients.txt").write_text("\n".join(lines) + "\n")
+
+    # hold the model's gain to the transistors
+    wanted = model.run(coefficients, [(TONE_OFFSET_HZ, compare_amplitude)])
+    model_gain = abs(model_fit.envelope_amplitude(wanted, MODEL_STEP_S, TONE_OFFSET_HZ)) / compare_amplitude
+
+    # two tones, product at 300 kHz
+    drive = model_fit.emf_peak(TWO_TONE_DBM) * compare_amplitude / model_fit.emf_peak(COMPARE_DBM)
+    pair = model.run(coefficients, [(offset, drive) for offset in TWO_TONE_OFFSETS_HZ])
+    product = abs(model_fit.envelope_amplitude(pair, MODEL_STEP_S, PRODUCT_OFFSET_HZ))
+    iip3 = model_fit.intercept_dbm(TWO_TONE_DBM, drive, model_gain, product)
+
+    # print figures
+    print(f"gm_g1_ms = {abs(gm_linear) * 1e3:.4f}")
+    print(f"gm_iip3_dbm = {gm_iip3:.3f}")
+    print(f"gm_fit_iip3_dbm = {fit_iip3:.3f}")
+    print(f"tia_gain_ohm = {tia_gain:.2f}")
+    print(f"tia_pole_mhz = {tia_pole / 1e6:.4f}")
+    print(f"tia_fit_error_db = {tia_fit_error:.4f}")
+    print(f"core_loss_db = {20 * math.log10(abs(core_loss)):.4f}")
+    print(f"tia_limit_v = {coefficients['tia_limit_v']:.4f}")
+    print(f"inband_compression_db = {20 * math.log10(abs(large_level) / large_amplitude / abs(small_gain)):.4f}")
+    print(f"transistor_gain_db = {20 * math.log10(transistor_gain):.4f}")
+    print(f"model_gain_db = {20 * math.log10(model_gain):.4f}")
+    print(f"gain_error_db = {abs(20 * math.log10(model_gain / transistor_gain)):.4f}")
+    print(f"iip3_dbm = {iip3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"model: {error}")
