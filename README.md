@@ -78,7 +78,7 @@ DRC runs the kit's KLayout rules except density and antennas, and LVS runs Magic
 
 ## Running it
 
-You need `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. You also need ngspice 45, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with pip.
+You need `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. You also need ngspice 45, Magic, netgen, KLayout, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with pip.
 
 Two commands cover a new machine. The first installs the Python packages, draws and extracts the layouts, and runs the whole mixer at the typical corner, printing its gain, sideband ratio and power. The second installs the same packages and runs the measurement tests.
 
@@ -87,7 +87,7 @@ make mixer
 make test
 ```
 
-`make bench BENCH=tia_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs every row at every corner it is judged at. `make crossed BENCH=tia_ac` runs a bench at the crossed corners of doc/corners.md, `make study BENCH=core_impedance CORNER=tt` runs a bench that CI does not run, and `make noise_injection` checks the noise referral. `make pictures` redraws the layout pictures in doc/. `.ci/run` is what CI runs: it installs what it needs, runs `make test`, draws and extracts the layouts, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make bench BENCH=tia_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs every row at every corner it is judged at. `make crossed BENCH=tia_ac` runs a bench at the crossed corners of doc/corners.md, `make study BENCH=core_impedance CORNER=tt` runs a bench that CI does not run, and `make noise_injection` checks the noise referral. `make pictures` redraws the layout pictures in doc/, and `make plots` reruns the simulations behind the datasheet's plots and redraws them into doc/plots/, together with the model's blocker and two-tone sweeps in doc/model_sweep.csv. `.ci/run` is what CI runs: it installs what it needs, runs `make test`, draws and extracts the layouts, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 ## Benches
 
@@ -106,10 +106,11 @@ make test
 | lo_windows | gate duty, edges and the gaps between adjacent windows, on the buffers and core alone | all |
 | startup | bias and output settling after a supply ramp, after enable returns with the outputs held high, and after the outputs are forced high and released with the bias running, with each block's current and the settled levels checked | all |
 | path_resistance | on-resistance of a closed path of the drawn core | all |
+| model | a command bench (scripts/model_bench.py) that simulates the gm block's two-tone response, the TIA's transimpedance and the whole mixer at two in-band levels and with a tone 300 kHz above the LO, fits the model's coefficients, runs the model in Icarus, and prints the gain error against the transistors and the model's IIP3 | all |
 | core_impedance | the core's baseband impedance with the LO running, which benches/parts/core_source.sp holds | by hand |
 | noise_injection | tones injected at one switch and one degeneration half against the .noise referral | by hand |
 
-Every bench is a plain ngspice deck in benches/. The LO comes from 50 ohm sources as full-swing sines, RF from a 100 ohm differential source, and each output carries 2 pF. Decks that need more than ngspice's measures hand their records to the scripts in scripts/, which tests/ covers.
+Every bench except `model` is a plain ngspice deck in benches/. The `model` bench writes its decks from the templates in benches/model/, behind the corner's models and netlists that signoff hands it. The LO comes from 50 ohm sources as full-swing sines, RF from a 100 ohm differential source, and each output carries 2 pF. Decks that need more than ngspice's measures hand their records to the scripts in scripts/, which tests/ covers.
 
 ## Simulation time
 
@@ -127,6 +128,7 @@ Every other deck takes a minute or less. `blocker` alone runs longer than ten mi
 
 ## Documents
 
+- doc/datasheet.md: the block's ports, operating conditions, results per corner, LO requirements, main curves and the model.
 - doc/design_review.rst: the review of the plan and of the first cut, its findings and the runs that cover them.
 - doc/corners.md: the crossed corners and what each block read there.
 - doc/porting.md: what changed from the 0.18 um, 1.8 V design and why.

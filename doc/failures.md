@@ -81,3 +81,27 @@ The op-amps took their bias from the beta multiplier, a PTAT current that fell t
 Fix: the steering devices are 320 um, so each carries half the tail with the tail 0.2 V below the supply at slow_cold. `startup` settles at every corner and crossed corner, and `inband_level` reads 0 mV at every corner. A bias of up to 36 uA at slow_cold still recovers in a scratch deck. 200 um and 240 um fixed the rows but latched again at 32 to 36 uA, and 400 um folded earlier at the hot corners.
 
 The reference itself took two tries. With the PTAT share added to the drive branch, the loop needed about 10 pF for 70 degrees of margin. With it moved into the source resistor of the sensing device, 1 pF gives over 80 degrees at every corner. The first cut of that form let the sensing device leave saturation at fast_hot_low, which the 4 um drive and mirror lengths fixed.
+
+## The two-tone run drove one tone
+
+The first `gm_two_tone.sp` gave each RF source two `sin` terms. ngspice keeps only the last one, so the gm block saw the 925 MHz tone alone, its third-order products came out near the numerical floor, and the model bench read an intercept of 38 dBm for the gm block against 6.6 dBm from its fit, and stopped.
+
+Fix: each side of the source is two voltage sources in series, one for each tone. The gm block then read an intercept of 7.13 dBm at tt and the fit 6.97 dBm.
+
+## In-band compression read from a phase step
+
+The model bench first read its large in-band level as the gain bench does, from the settled levels before and after a 180 degree step of the RF phase. Once the TIA clipped, the outputs no longer settled as a geometric series. At -18 dBm at tt the ratio of the second step came out at 0.07, and at slow_cold at -20 dBm the first half had clipped while the second was still settling, so the extrapolated swing mixed a clipped and an unclipped level.
+
+Fix: `mixer_level.sp` holds one RF phase from a quiet start at 0.2 us and subtracts the quiet output, which at tt is under 3 uV. A clipped output only has to rise once, and the settling ratio may now fall to zero or slightly below it.
+
+## A soft clip did not fit the TIA
+
+The TIA's output limit was first a tanh. Fitted to -0.52 dB of compression at -20 dBm at tt, a tanh predicted -0.44 dB at -21 dBm, where the transistors read -0.04 dB. The TIA holds its gain to within about 1 dB of its limit and then clips sharply, and at -22 dBm it read 0.06 dB above its small-signal gain.
+
+Fix: the model's TIA output limit is hard. Its level is fitted to the magnitude of I + jQ at -17 dBm, 3 to 5 dB into compression at every corner, and read 0.450 V at tt. The magnitude is used, not the I channel alone, because the clipped channel turns current away into the other one. At -18 dBm at tt the Q output grew from -0.089 V to -0.121 V while the clipped I output fell from 0.456 V to 0.436 V.
+
+## Gm current counted twice
+
+The first model fit divided the differential output voltage of the gm block by one load resistor, which counts the current into out_p and the current out of out_n both. The core's loss then read -6.26 dB at tt, of which 6.02 dB was the convention.
+
+Fix: the fit takes the current that circulates through the core, half of that, and the core's loss reads -0.23 dB at tt.
