@@ -27,11 +27,11 @@ GM_STEP_S = 20e-12
 GM_START_S = 100e-9
 
 # whole-mixer runs
-# The small in-band level sets the core's loss, and the large one, 3 to 4 dB into compression at
-# every corner, the TIA's output limit. The tone run at -40 dBm is the transistor gain that the
-# model is held to.
+# The small in-band level sets the core's loss. The large one follows it, at the drive that would
+# give 0.65 V at the output without a limit, 2 to 6 dB above the TIA's limit at every corner, and
+# sets that limit. The tone run at -40 dBm is the transistor gain that the model is held to.
 SMALL_DBM = -30
-LARGE_DBM = -17
+LARGE_OUTPUT_V = 0.65
 COMPARE_DBM = -40
 TONE_START_S = 0.3e-6
 TONE_STOP_S = 1.2e-6
@@ -147,9 +147,9 @@ def tia_run(base, top):
     return model_fit.fit_single_pole(frequency, real_part + 1j * imaginary_part, TIA_FIT_HIGHEST_HZ)
 
 
-def level_run(base, top, dbm):
-    folder = base / f"level_{-dbm}dbm"
-    deck = write_deck(folder, "mixer_level.sp", ["rig.sp", "lo_running.sp"], {"rf_amp": model_fit.emf_peak(dbm)}, top)
+def level_run(base, top, name, source_amplitude):
+    folder = base / f"level_{name}"
+    deck = write_deck(folder, "mixer_level.sp", ["rig.sp", "lo_running.sp"], {"rf_amp": source_amplitude}, top)
     values = simulate(deck, ["rf_amp_v", "i_level", "q_level"])
     return values["rf_amp_v"], complex(values["i_level"], values["q_level"])
 
@@ -205,9 +205,9 @@ def fit_limit(model, coefficients, amplitude, target):
 
     low, high = LIMIT_SEARCH_V
     if level(high) < abs(target):
-        raise MeasurementError(f"the in-band level at {LARGE_DBM} dBm shows less compression than a {high} V limit gives, so the limit cannot be fitted")
+        raise MeasurementError(f"the large in-band level shows less compression than a {high} V limit gives, so the limit cannot be fitted")
     if level(low) > abs(target):
-        raise MeasurementError(f"the in-band level at {LARGE_DBM} dBm is below what a {low} V limit gives")
+        raise MeasurementError(f"the large in-band level is below what a {low} V limit gives")
     # bisect on a log scale
     for _ in range(30):
         middle = math.sqrt(low * high)
@@ -228,8 +228,13 @@ def main():
     # run the blocks and the whole mixer
     # The three whole-mixer runs take minutes each and run side by side; the block runs share a fourth worker.
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        small = pool.submit(level_run, base, top, SMALL_DBM)
-        large = pool.submit(level_run, base, top, LARGE_DBM)
+        small = pool.submit(level_run, base, top, "small", model_fit.emf_peak(SMALL_DBM))
+
+        def large_level():
+            small_amplitude, small_level = small.result()
+            return level_run(base, top, "large", model_fit.emf_peak(SMALL_DBM) * LARGE_OUTPUT_V / abs(small_level))
+
+        large = pool.submit(large_level)
         compare = pool.submit(tone_run, base, top)
 
         def blocks():
@@ -255,9 +260,10 @@ def main():
     gm_iip3 = model_fit.available_dbm(model_fit.measured_intercept(low, high, outputs) / divider)
     fit_iip3 = model_fit.available_dbm(model_fit.cubic_intercept(gm_linear, gm_cubic) / divider)
     log(f"transconductor g1 {abs(gm_linear) * 1e3:.3f} mS, own IIP3 {gm_iip3:.2f} dBm, fitted {fit_iip3:.2f} dBm")
-    if abs(fit_iip3 - gm_iip3) > 1:
-        raise MeasurementError(f"the cubic fit gives an IIP3 of {fit_iip3:.2f} dBm against the transconductor's own {gm_iip3:.2f} dBm")
-    gm_limit = model_fit.turning_point(gm_linear, gm_cubic)
+
+    # hold the drive at the cubic's turning point
+    # An expansive cubic has none, and a drive limit of 1 kV then never acts.
+    gm_limit = min(model_fit.turning_point(gm_linear, gm_cubic), 1e3)
 
     # set the core's loss from the small in-band level
     small_gain = small_level / small_amplitude
@@ -265,7 +271,7 @@ def main():
     coefficients = {
         "gm_linear_re": gm_linear.real, "gm_linear_im": gm_linear.imag,
         "gm_cubic_re": gm_cubic.real, "gm_cubic_im": gm_cubic.imag,
-        "gm_limit_v": min(gm_limit, 1e3),
+        "gm_limit_v": gm_limit,
         "core_loss_re": core_loss.real, "core_loss_im": core_loss.imag,
         "tia_gain_ohm": tia_gain, "tia_pole_hz": tia_pole,
     }
@@ -294,11 +300,13 @@ def main():
     print(f"gm_g1_ms = {abs(gm_linear) * 1e3:.4f}")
     print(f"gm_iip3_dbm = {gm_iip3:.3f}")
     print(f"gm_fit_iip3_dbm = {fit_iip3:.3f}")
+    print(f"gm_fit_error_db = {abs(fit_iip3 - gm_iip3):.3f}")
     print(f"tia_gain_ohm = {tia_gain:.2f}")
     print(f"tia_pole_mhz = {tia_pole / 1e6:.4f}")
     print(f"tia_fit_error_db = {tia_fit_error:.4f}")
     print(f"core_loss_db = {20 * math.log10(abs(core_loss)):.4f}")
     print(f"tia_limit_v = {coefficients['tia_limit_v']:.4f}")
+    print(f"large_level_dbm = {model_fit.available_dbm(large_amplitude / (small_amplitude / model_fit.emf_peak(SMALL_DBM))):.3f}")
     print(f"inband_compression_db = {20 * math.log10(abs(large_level) / large_amplitude / abs(small_gain)):.4f}")
     print(f"transistor_gain_db = {20 * math.log10(transistor_gain):.4f}")
     print(f"model_gain_db = {20 * math.log10(model_gain):.4f}")

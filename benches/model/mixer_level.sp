@@ -46,6 +46,14 @@ meas tran q_c avg q_out from=0.6u to=0.7u
 * settled level as a geometric series with a ratio near 0.45. A level that clips settles faster,
 * and a small overshoot gives a small negative ratio, which the same series handles.
 let ratio = ((i_c - i_b)*(i_b - i_a) + (q_c - q_b)*(q_b - q_a)) / ((i_b - i_a)^2 + (q_b - q_a)^2)
+
+* take a level that moves by under 0.5% between the last windows as settled
+* A clipped output can be that still, and the ratio of its tiny steps means nothing.
+let last_change = sqrt((i_c - i_b)^2 + (q_c - q_b)^2)
+let last_size = sqrt((i_c - i_quiet)^2 + (q_c - q_quiet)^2)
+if last_change < 0.005 * last_size
+  let ratio = 0
+end
 print ratio
 if ratio < -0.3 | ratio > 0.8
   echo "error: the settling ratio $&ratio is not that of the TIA"
