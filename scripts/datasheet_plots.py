@@ -60,8 +60,8 @@ def band_edge(frequency, zt_db):
     return 10 ** (math.log10(frequency[k - 1]) + share * math.log10(frequency[k] / frequency[k - 1])), edge_db
 
 
-def read_samples(path, row, samples):
-    """Values of one mismatch row at tt from a spec/values.csv, one for each sample 1 to `samples`."""
+def read_table(path):
+    """The rows of a spec/values.csv below its header, each with its line number."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
@@ -69,10 +69,16 @@ def read_samples(path, row, samples):
         table = list(csv.reader(stream))
     if not table or table[0][:4] != ["row", "where", "value", "unit"]:
         raise MeasurementError(f"{path} does not begin with the header row,where,value,unit")
-    values = {}
     for number, line in enumerate(table[1:], 2):
         if len(line) < 4:
             raise MeasurementError(f"{path}:{number}: {len(line)} fields where 4 or more were expected")
+    return list(enumerate(table[1:], 2))
+
+
+def read_samples(path, row, samples):
+    """Values of one mismatch row at tt from a spec/values.csv, one for each sample 1 to `samples`."""
+    values = {}
+    for number, line in read_table(path):
         if line[0] != row:
             continue
         sample = re.fullmatch(r"tt sample (\d+)", line[1])
@@ -108,14 +114,7 @@ def read_noise(path):
 
 def read_value(path, row, where):
     """The value of one row at one corner from a spec/values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    with open(path, newline="") as stream:
-        table = list(csv.reader(stream))
-    if not table or table[0][:4] != ["row", "where", "value", "unit"]:
-        raise MeasurementError(f"{path} does not begin with the header row,where,value,unit")
-    found = [line for line in table[1:] if len(line) >= 4 and line[0] == row and line[1] == where]
+    found = [line for _, line in read_table(path) if line[0] == row and line[1] == where]
     if len(found) != 1:
         raise MeasurementError(f"{path} holds {len(found)} values of {row} at {where}, not one")
     try:

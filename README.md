@@ -25,37 +25,42 @@ The LO buffers invert, so the gate clock of the I+ switches comes from lo_in, an
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 4910540, with an empty HOME, which ran `signoff run` on every configuration in signoff/. It ended SIGNOFF OPEN for signoff/quadmix.toml, every row it missed being in signoff/pending, and SIGNOFF PASS for signoff/switch_core.toml and signoff/lo_buffer.toml. Every bench that holds the core or the buffers (gain, blocker, function, power, noise, disabled, startup, lo_windows, iq_mismatch) simulates the extracted switch core and LO buffers, with the Gm, bias and TIAs as schematic. The TIA and in-band benches are schematic. None is from the model yet.
+The figures below come from the clean-clone `.ci/run` of commit be86216, with an empty HOME, which ran `signoff run` on every configuration in signoff/. It ended SIGNOFF OPEN for signoff/quadmix.toml, whose only miss is the blocker row in signoff/pending, and SIGNOFF PASS for signoff/switch_core.toml and signoff/lo_buffer.toml. The source column says what each figure was simulated on. "Extracted" means the whole mixer with the drawn switch core and LO buffers extracted and the Gm, bias and TIAs as schematic. Every whole-mixer bench (gain, blocker, function, power, noise, disabled, startup, lo_windows, iq_mismatch and the whole-mixer runs of model) simulates the extracted core and buffers. "Model" means the real-number model in model/quadmix.sv, with coefficients from block runs at that corner.
 
-| row | limit | tt | slow_cold | slow_hot | fast_cold | status |
-|---|---|---|---|---|---|---|
-| conversion gain | 12 to 16 dB | 14.71 | 13.64 | 13.74 | 15.05 | met |
-| blocker desense | at least -1 dB | | -1.44 | | | open, three attempts |
-| image rejection, worst of 20 seeds | at least 30 dB | 39.5 | | | | met |
-| TIA bandwidth, 888 / 1210 ohm source | 0.9 to 1.8 MHz | 1.269 / 1.275 | 1.058 / 1.063 | 1.037 / 1.043 | 1.577 / 1.584 | met |
-| input-referred noise at 300 kHz (.noise estimate) | at most 4.0 nV/rtHz | 3.91 | | | | met |
-| power | at most 18 mW | 17.00 | | | | met |
-| function gain at 300 kHz offset | 12 to 16 dB | 14.50 | | | | met |
-| function sideband ratio | at least 30 dB | 53.3 | 56.5 | 73.3 | 47.0 | met |
-| TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | 77.4 / 75.6 | 80.3 / 78.5 | 80.0 / 77.9 | 74.7 / 73.2 | met |
-| TIA common-mode phase margin | at least 45 deg | 70.9 | 72.3 | 78.1 | 69.2 | met |
-| bias start-up | at most 20 us | 1.31 | 1.58 | 1.71 | 1.17 | met |
-| model gain agreement | at most 0.5 dB | | | | | not built |
-| model IIP3 | at least -4 dBm | | | | | not built |
+| row | limit | source | tt | slow_cold | slow_hot | fast_cold | status |
+|---|---|---|---|---|---|---|---|
+| conversion gain | 12 to 16 dB | extracted | 14.71 | 13.64 | 13.74 | 15.05 | met |
+| blocker desense | at least -1 dB | extracted | | -1.44 | | | open, three attempts |
+| image rejection, worst of 20 seeds | at least 30 dB | extracted | 39.5 | | | | met |
+| TIA bandwidth, 888 / 1210 ohm source | 0.9 to 1.8 MHz | schematic | 1.269 / 1.275 | 1.058 / 1.063 | 1.037 / 1.043 | 1.577 / 1.584 | met |
+| input-referred noise at 300 kHz (.noise estimate) | at most 4.0 nV/rtHz | extracted | 3.91 | | | | met |
+| power | at most 18 mW | extracted | 17.00 | | | | met |
+| function gain at 300 kHz offset | 12 to 16 dB | extracted | 14.50 | | | | met |
+| function sideband ratio | at least 30 dB | extracted | 53.3 | 56.5 | 73.3 | 47.0 | met |
+| TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | schematic | 77.4 / 75.6 | 80.3 / 78.5 | 80.0 / 77.9 | 74.7 / 73.2 | met |
+| TIA common-mode phase margin | at least 45 deg | schematic | 70.9 | 72.3 | 78.1 | 69.2 | met |
+| bias start-up | at most 20 us | extracted | 1.31 | 1.58 | 1.71 | 1.17 | met |
+| model gain agreement at 300 kHz | at most 0.5 dB | model against extracted | 0.07 | 0.05 | 0.09 | 0.07 | met |
+| model IIP3 | at least -4 dBm | model | 6.99 | 4.83 | 7.09 | 7.08 | met |
 
 The design adds rows of its own, in the same configuration and in the drawn blocks' configurations:
 
-| row | limit | tt | slow_cold | slow_hot | fast_cold | status |
-|---|---|---|---|---|---|---|
-| LO window gap, drawn buffers and core | at least 0 ps | 10.75 | 24.71 | 23.28 | 4.14 | met |
-| disabled supply, LO running | at most 10 uA | 1.38 | 0.16 | 1.89 | 1.35 | met |
-| TIA in-band level fall | at most 5 mV | | 0 | | | met |
-| path resistance, drawn core (signoff/switch_core.toml) | at most 70 ohm | 38.7 | 64.7 | 66.7 | 28.0 | met |
-| window gap, drawn buffer with the schematic core as load (signoff/lo_buffer.toml) | at least 0 ps | 15.20 | 33.61 | 31.66 | 6.13 | met |
+| row | limit | source | tt | slow_cold | slow_hot | fast_cold | status |
+|---|---|---|---|---|---|---|---|
+| LO window gap | at least 0 ps | extracted | 10.75 | 24.71 | 23.28 | 4.14 | met |
+| disabled supply, LO running | at most 10 uA | extracted | 1.38 | 0.16 | 1.89 | 1.35 | met |
+| TIA in-band level fall | at most 5 mV | schematic | | 0 | | | met |
+| model's cubic fit against the gm block's own IIP3 | at most 1 dB | model against schematic | 0.16 | 0.13 | 0.19 | 0.16 | met |
+| path resistance (signoff/switch_core.toml) | at most 70 ohm | drawn core | 38.7 | 64.7 | 66.7 | 28.0 | met |
+| window gap, schematic core as load (signoff/lo_buffer.toml) | at least 0 ps | drawn buffer | 15.20 | 33.61 | 31.66 | 6.13 | met |
 
 The drawn buffer reads wider gaps with the schematic core as its load, because that core has none of the LO lines' wiring capacitance. The row on the drawn buffers and core together is the one that holds for the product.
 
-The blocker row splits at slow_cold into -1.07 dB in the Gm's current into the core, -0.38 dB in the core's conversion and 0.00 dB in the TIA. The stretch rows are not met: the noise stretch (3.0 nV/rtHz) reads 3.91 (RF part 3.07, baseband part 2.43), and the model IIP3 stretch (0 dBm) waits for the model. The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis, and its RF part is referred by the current that each source drives into the TIA inputs. In a run without mismatch the function sideband ratio moves with the integration method (from 36.6 to 56.5 dB at slow_cold, doc/failures.md), so it shows the quadrature order with margin rather than the circuit's own image. The image from mismatch is the image-rejection row. The crossed corners are in doc/corners.md.
+The blocker row splits at slow_cold into -1.07 dB in the Gm's current into the core, -0.38 dB in the core's conversion and 0.00 dB in the TIA. The model IIP3 stretch row (0 dBm) is met at every corner. The noise stretch row (3.0 nV/rtHz) is not: it reads 3.91 (RF part 3.07, baseband part 2.43). The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis, and its RF part is referred by the current that each source drives into the TIA inputs. In a run without mismatch the function sideband ratio moves with the integration method (from 36.6 to 56.5 dB at slow_cold, doc/failures.md), so it shows the quadrature order with margin rather than the circuit's own image. The image from mismatch is the image-rejection row. The crossed corners are in doc/corners.md, and doc/datasheet.md gives the block's ports, operating conditions, main curves and the model's coefficients.
+
+The block contains no logic, so no logic bench, reset test or OpenROAD flow applies.
+
+Three faults are planted in copies of the project, each a patch in tests/faults/ whose first lines say it is a deliberate test bug. `signoff run` applies each and checks that its row fails. The start-up device left unconnected fails bias_startup. The Gm's degeneration shorted, by tying the input pair's sources to vss, fails model_iip3. In the clean-clone run above the model then read -7.62 dBm at tt, -6.26 dBm at slow_hot and -8.11 dBm at fast_cold. At slow_cold it read 4.83 dBm, because the gm block without degeneration is no longer cubic there: its own intercept at -25 dBm was -8.57 dBm and the fit missed it by 13.4 dB, which the gm_fit_agreement row would refuse. The transistor gain at 300 kHz fell from 14.51 to 7.52 dB at tt. Two LO gates swapped in the drawn core fail LVS in signoff/switch_core.toml.
 
 ## Layout
 
@@ -114,17 +119,21 @@ Every bench except `model` is a plain ngspice deck in benches/. The `model` benc
 
 ## Simulation time
 
-A whole-mixer transient costs about 1.5 to 2.5 ms per Newton iteration, most of it in the PSP model. The long decks therefore keep their records short and choose their integration by what they measure. `gain` and `blocker` extrapolate each level to its settled value from three window means, so they need not wait out the TIA's settling. `function` fits the TIA's settling tail with its tone. `gain`, `noise` and `power` read magnitudes only and integrate with trapezoids at a wide truncation tolerance, a third of Gear's Newton iterations. `function` takes trapezoids with steps of at most 25 ps, which keep the I and Q windows in step. `blocker` keeps Gear, because trapezoids rang under the blocker. doc/failures.md gives the comparisons with Gear behind each choice. The clean-clone run of commit 4910540 took these times, read from each run's `rusage`:
+A whole-mixer transient costs about 1.5 to 2.5 ms per Newton iteration, most of it in the PSP model. The long decks therefore keep their records short and choose their integration by what they measure. `gain` and `blocker` extrapolate each level to its settled value from three window means, so they need not wait out the TIA's settling. `function` fits the TIA's settling tail with its tone. `gain`, `noise` and `power` read magnitudes only and integrate with trapezoids at a wide truncation tolerance, a third of Gear's Newton iterations. `function` takes trapezoids with steps of at most 25 ps, which keep the I and Q windows in step. `blocker` keeps Gear, because trapezoids rang under the blocker. doc/failures.md gives the comparisons with Gear behind each choice. The `model` bench writes seven decks at each corner: three whole-mixer transients, of which the large in-band level waits for the small one, run side by side with the three short gm block runs and the TIA's .ac, which share one worker. The clean-clone run of commit be86216 took these times, read from each run's log:
 
 | deck | simulated time | integration | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| gain | 1.0 us | trapezoids, trtol 20 | 138 s | 130 s | 121 s | 152 s |
-| function | 1.3 us | trapezoids, 25 ps steps | 339 s | 284 s | 269 s | 368 s |
-| blocker | 2 x 1.0 us | Gear | | 708 s | | |
-| noise | 1.5 us and the held .noise | trapezoids, trtol 20 | 299 s | | | |
-| power | 0.5 us | trapezoids, trtol 20 | 62 s | | | |
+| gain | 1.0 us | trapezoids, trtol 20 | 160 s | 153 s | 137 s | 185 s |
+| function | 1.3 us | trapezoids, 25 ps steps | 507 s | 358 s | 311 s | 414 s |
+| blocker | 2 x 1.0 us | Gear | | 929 s | | |
+| noise | 1.5 us, the held .noise and the offset sweep | trapezoids, trtol 20 | 482 s | | | |
+| power | 0.5 us | trapezoids, trtol 20 | 153 s | | | |
+| model, small in-band level | 0.7 us | trapezoids, trtol 20 | 208 s | 189 s | 178 s | 217 s |
+| model, large in-band level | 0.7 us | trapezoids, trtol 20 | 137 s | 138 s | 137 s | 155 s |
+| model, tone at 300 kHz | 1.2 us | trapezoids, trtol 20 | 319 s | 279 s | 268 s | 331 s |
+| model, gm block, each of three levels | 0.3 us | Gear, 20 ps steps | 17 to 24 s | 19 to 25 s | 19 to 28 s | 22 to 26 s |
 
-Every other deck takes a minute or less. `blocker` alone runs longer than ten minutes (853 s in the clean-clone run of commit 3115ea8), so it carries `minutes = 60` in signoff/quadmix.toml and stays in signoff/pending as deck_time. The clean-clone `.ci/run` with an empty HOME took 13 minutes 40 s of wall time on 8 cores (68 CPU-minutes), against 54 minutes before the decks were shortened.
+These times are with every core busy, and most runs took 1.3 to 2.5 times as long as in the run of commit 4910540 before the model bench was added (gain 121 to 152 s, function 269 to 368 s, blocker 708 s, noise 299 s, power 62 s). Every other deck takes a minute or less. `blocker` alone runs longer than ten minutes, so it carries `minutes = 60` in signoff/quadmix.toml and stays in signoff/pending as deck_time. The clean-clone `.ci/run` with an empty HOME took 21 minutes 46 s of wall time on 8 cores (140 CPU-minutes), against 13 minutes 40 s (68 CPU-minutes) before the model bench and its planted fault, which reruns the model bench at every corner, were added.
 
 ## Documents
 

@@ -98,7 +98,19 @@ Fix: `mixer_level.sp` holds one RF phase from a quiet start at 0.2 us and subtra
 
 The TIA's output limit was first a tanh. Fitted to -0.52 dB of compression at -20 dBm at tt, a tanh predicted -0.44 dB at -21 dBm, where the transistors read -0.04 dB. The TIA holds its gain to within about 1 dB of its limit and then clips sharply, and at -22 dBm it read 0.06 dB above its small-signal gain.
 
-Fix: the model's TIA output limit is hard. Its level is fitted to the magnitude of I + jQ at -17 dBm, 3 to 5 dB into compression at every corner, and read 0.450 V at tt. The magnitude is used, not the I channel alone, because the clipped channel turns current away into the other one. At -18 dBm at tt the Q output grew from -0.089 V to -0.121 V while the clipped I output fell from 0.456 V to 0.436 V.
+Fix: the model's TIA output limit is hard. Its level is fitted to the magnitude of I + jQ, not to the I channel alone, because the clipped channel turns current away into the other one. At -18 dBm at tt the Q output grew from -0.089 V to -0.121 V while the clipped I output fell from 0.456 V to 0.436 V.
+
+## A fixed large level missed the limit
+
+The large in-band level was first a fixed -22 dBm, then -20 dBm and then -17 dBm. At -22 dBm the TIA had not reached its limit at tt, and at -20 dBm neither had it at fast_cold, whose limit is the highest, so the limit could not be fitted. -17 dBm compressed by 1.9 to 4.7 dB at the four corners. With the degeneration shorted, though, the gain fell by 7 dB, -17 dBm no longer compressed at tt, and the bench stopped without a figure, which signoff's fault check does not count as a caught fault.
+
+Fix: the large level follows the small one, at the drive that would give 0.65 V at the output without a limit. That is 2 to 6 dB above the limit at every corner, whatever the gain.
+
+## A clipped level too still for its settling ratio
+
+With the degeneration shorted, the large level at tt clipped so firmly that its last two window means differed by 2.1 mV in 0.46 V. The settling ratio of those small steps read 1.27, and the deck stopped on it.
+
+Fix: a level that moves by less than 0.5% between its last two windows is taken as settled, with no extrapolation.
 
 ## Gm current counted twice
 
