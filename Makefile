@@ -66,8 +66,10 @@ plot_noise: packages extracted
 
 # gain change against blocker level on the model at slow_cold, with the blocker bench's point
 # The sweep also records the model's two-tone intercept against tone level in doc/model_sweep.csv.
+# signoff sim exits non-zero when a row misses, as the blocker row does, so make goes on past it.
+# The plot script then refuses a figure that the run did not print.
 plot_blocker: packages extracted
-	$(BLOCKER_SIM)
+	-$(BLOCKER_SIM)
 	$(PYTHON) scripts/model_sweep.py build/plots/blocker/spec/model/slow_cold/coefficients.txt --output doc/model_sweep.csv --run "make plot_blocker at commit $$(git rev-parse --short HEAD)"
 	$(PLOT) blocker build/plots/blocker doc/plots/blocker_desense.png --sweep doc/model_sweep.csv --target $@ --command "$(BLOCKER_SIM)"
 

@@ -26,7 +26,7 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
      - A +1 dBm Gm alone costs 0.92 dB under the -12 dBm blocker.
      - serious
      - Gm IIP3 of at least +3.5 dBm at slow_cold, leaving 0.5 dB to the Gm.
-     - ``blocker`` at slow_cold. The model's gm-only fit is not built yet and is listed in signoff/pending. Result: open. The gain fell by 1.42 dB at slow_cold in the full ``signoff run signoff/quadmix.toml`` on the schematic (13.71 dB to 12.29 dB), with 48 um switches. In the clean-clone ``.ci/run`` of commit 3115ea8, on the extracted core and buffers and with settled levels, it read -1.44 dB (13.70 dB to 12.26 dB). It stays in signoff/pending after its third recorded attempt (C1).
+     - ``blocker`` at slow_cold, and the gm-only fit of the ``model`` bench. Result: the gm block alone into 50 ohm per side reads a two-tone IIP3 of 4.91 dBm at slow_cold (7.13 to 7.25 dBm at the other corners) in the clean-clone ``.ci/run`` of commit be86216, above the +3.5 dBm asked. The blocker row is open. The gain fell by 1.42 dB at slow_cold in the full ``signoff run signoff/quadmix.toml`` on the schematic (13.71 dB to 12.29 dB), with 48 um switches. In the clean-clone ``.ci/run`` of commit 3115ea8, on the extracted core and buffers and with settled levels, it read -1.44 dB (13.70 dB to 12.26 dB). It stays in signoff/pending after its third recorded attempt (C1).
    * - R4
      - A class-A TIA output clips under the blocker and leaves about 40 degrees of margin.
      - serious
@@ -50,8 +50,8 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
    * - R8
      - The model cannot learn the Gm's cubic term from in-band compression.
      - serious
-     - The cubic term is to come from the gm block alone, and the clip from in-band compression.
-     - Not built yet: the model and its bench are listed in signoff/pending.
+     - The cubic term comes from two-tone runs of the gm block alone at RF, and the TIA's output limit from in-band compression of the whole mixer.
+     - ``model`` at every corner, its own row gm_fit_agreement, and tests/test_model_fit.py, which recovers a known polynomial from synthetic two-tone records. Result: the fitted cubic's IIP3 lies within 0.13 to 0.19 dB of the gm block's own at -25 dBm per tone, and the model reads an IIP3 of 4.83 to 7.09 dBm and agrees with the transistor gain within 0.05 to 0.09 dB, in the clean-clone ``.ci/run`` of commit be86216. The in-band compression reached the TIA's limit at 0.34 to 0.50 V, near -16 to -18 dBm, above R8's estimate of -24 to -22 dBm.
    * - R9
      - The CPU budget was about 2.8 times low.
      - minor
@@ -80,7 +80,7 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
    * - S3
      - Nothing makes the gain and blocker rows run on the extracted core and LO buffers.
      - serious
-     - Each drawn block has its layout key and merged extraction in signoff/quadmix.toml and a configuration of kind analog (signoff/switch_core.toml, signoff/lo_buffer.toml). ``gain`` and ``blocker`` read a wiring capacitor that only the extracted core holds, so a run on the schematic core stops with an error. The model deck is not built yet.
+     - Each drawn block has its layout key and merged extraction in signoff/quadmix.toml and a configuration of kind analog (signoff/switch_core.toml, signoff/lo_buffer.toml). ``gain``, ``blocker`` and the whole-mixer runs of ``model`` read a wiring capacitor that only the extracted core holds, so a run on the schematic core stops with an error.
      - ``signoff run`` on signoff/switch_core.toml and signoff/lo_buffer.toml: DRC clean and LVS matched, and the planted swap of two LO gates fails LVS. ``gain`` and ``blocker`` in the clean-clone ``.ci/run`` of commit 3115ea8 ran on the extracted core and buffers.
 
 Review of the first cut
@@ -136,7 +136,7 @@ The cells and benches of the first landed circuit were reviewed in the same way,
      - CI stayed green while the noise deck timed out; the function decks took about 24 minutes each.
      - serious
      - Each level of ``gain`` and ``blocker`` is extrapolated to its settled value from three window means, so ``gain`` runs 1.0 us. ``function`` fits the TIA's settling tail with the tone and runs 1.3 us. ``gain``, ``noise`` and ``power`` integrate with trapezoids at trtol=20 and ``function`` with trapezoids of at most 25 ps, each checked against Gear (doc/failures.md). ``blocker`` keeps Gear for its two 1.0 us runs, because trapezoids, at 50 ps and at 25 ps steps, made its settled level wander from one window to the next.
-     - Partly closed. In the clean-clone ``.ci/run`` of commit 4910540 the runs took 121 to 152 s for ``gain``, 269 to 368 s for ``function``, 299 s for ``noise``, 62 s for ``power`` and 708 s for ``blocker`` (853 s in that of commit 3115ea8), and the whole run took 13 minutes 40 s of wall time (68 CPU-minutes). ``blocker`` alone stays above ten minutes and keeps ``minutes = 60``; it is listed in signoff/pending as deck_time.
+     - Partly closed. In the clean-clone ``.ci/run`` of commit 4910540 the runs took 121 to 152 s for ``gain``, 269 to 368 s for ``function``, 299 s for ``noise``, 62 s for ``power`` and 708 s for ``blocker`` (853 s in that of commit 3115ea8), and the whole run took 13 minutes 40 s of wall time (68 CPU-minutes). With the ``model`` bench and its planted fault added, the clean-clone ``.ci/run`` of commit be86216 took 21 minutes 46 s (140 CPU-minutes), within the 25 minutes of the plan, and every run was slower under the heavier load (``blocker`` 929 s, ``function`` up to 507 s, the ``model`` bench's longest run 331 s). ``blocker`` alone stays above ten minutes and keeps ``minutes = 60``. It is listed in signoff/pending as deck_time.
    * - C9
      - R10 and R11 carried R1's result text, and doc/porting.md gave 24 um switches and a 7 mS Gm.
      - minor

@@ -1,20 +1,22 @@
 // Quadrature mixer model
 
-// The model works on the complex envelope of the differential RF voltage at the block input,
-// taken about the LO frequency (rf_i + j rf_q), and gives the differential baseband outputs.
-// Every coefficient comes from block simulations and is set by the bench before the first clock.
 module quadmix #(
   parameter real STEP_S = 1.0e-9
 ) (
   input  logic clock,
+  // envelope of rf_p - rf_n about the LO
   input  real  rf_i,
   input  real  rf_q,
+  // bb_ip - bb_in and bb_qp - bb_qn
   output real  bb_i,
   output real  bb_q
 );
 
   localparam real PI = 3.14159265358979;
   localparam real CONVERSION = 1.41421356237310 / PI;
+
+  // Every coefficient comes from block simulations at one corner, and the bench sets them all
+  // before the first clock.
 
   // transconductor, envelope form
   real gm_linear_re, gm_linear_im;

@@ -38,8 +38,12 @@ if t_end < 299.9e-9
 end
 
 * check the bias
+* The gm block and the bias draw 4.2 to 8.1 mA over the corners.
 meas tran supply_avg avg i(vsupply) from=100n to=300n
 let supply_ma = -supply_avg * 1e3
+if supply_ma < 3
+  echo "error: the supply current of $&supply_ma mA is below the design's, so the bias is dead"
+end
 print supply_ma
 
 * write the input and output voltages on an even grid

@@ -25,7 +25,7 @@ The block is analog only. It contains no logic, so it has no logic bench, reset 
 | LO frequency | 920 MHz |
 | RF source | 100 ohm differential |
 | baseband load | 2 pF on each output pin |
-| output common-mode level | 0.27 to 0.40 V over the corners, set inside |
+| output common-mode level | 0.26 to 0.40 V over the corners, set inside |
 | conversion gain | differential output voltage over the differential voltage at rf_p and rf_n |
 | available power | from the 100 ohm differential source; -12 dBm is 0.225 V peak differential into the block |
 
@@ -44,7 +44,7 @@ doc/corners.md gives the crossed corners, which are run by hand.
 
 Drive en high with the supply up. The bias starts by itself and settles within 1.7 us at every corner, after a supply ramp and after en returns (the `startup` row below). With en low the block draws under 2 uA, even with the LO running, and the switch gates stay low.
 
-Feed the LO as four full-swing sines and the RF through the LNA's differential output. The wanted channel appears as a tone in I + jQ at its offset above the LO, so a tone at f_LO + 300 kHz comes out at +300 kHz. The outputs sit at a common-mode level of their own and must not be loaded with more than 2 pF or a DC path.
+Feed the LO as four full-swing sines and the RF through the LNA's differential output. The wanted channel appears as a tone in I + jQ at its offset above the LO, so a tone at f_LO + 300 kHz comes out at +300 kHz. The outputs sit at a common-mode level of their own. Every result below is with 2 pF on each output and no DC path, and a heavier load has not been simulated.
 
 ## LO requirements
 
@@ -59,11 +59,58 @@ Each buffer inverts, so the I+ switches are clocked from lo_in, and so on for ea
 
 ## Results
 
-RESULTS
+Every figure below comes from the clean-clone `.ci/run` of commit be86216, which ran `signoff run` on every configuration in signoff/. The source column says what was simulated. "Extracted" is the whole mixer with the drawn switch core and LO buffers extracted, and the Gm, bias and TIAs as schematic with estimated wire loads. "Model" is model/quadmix.sv with coefficients from block runs at the same corner.
+
+| row | limit | source | tt | slow_cold | slow_hot | fast_cold | status |
+|---|---|---|---|---|---|---|---|
+| conversion gain, RF at the LO frequency | 12 to 16 dB | extracted | 14.71 | 13.64 | 13.74 | 15.05 | met |
+| gain change under a -12 dBm blocker 5 MHz above the LO | at least -1 dB | extracted | | -1.44 | | | not met |
+| image rejection, worst of 20 mismatch seeds | at least 30 dB | extracted | 39.5 | | | | met |
+| TIA -3 dB bandwidth, 888 / 1210 ohm core source | 0.9 to 1.8 MHz | schematic | 1.269 / 1.275 | 1.058 / 1.063 | 1.037 / 1.043 | 1.577 / 1.584 | met |
+| input-referred noise at 300 kHz, .noise estimate | at most 4.0 nV/rtHz | extracted | 3.91 | | | | met |
+| power with the LO running | at most 18 mW | extracted | 17.00 | | | | met |
+| gain at 300 kHz offset | 12 to 16 dB | extracted | 14.50 | | | | met |
+| sideband ratio of I + jQ at 300 kHz offset | at least 30 dB | extracted | 53.3 | 56.5 | 73.3 | 47.0 | met |
+| TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | schematic | 77.4 / 75.6 | 80.3 / 78.5 | 80.0 / 77.9 | 74.7 / 73.2 | met |
+| TIA common-mode phase margin | at least 45 deg | schematic | 70.9 | 72.3 | 78.1 | 69.2 | met |
+| bias start-up | at most 20 us | extracted | 1.31 | 1.58 | 1.71 | 1.17 | met |
+| model gain against the transistors at 300 kHz | at most 0.5 dB | model against extracted | 0.07 | 0.05 | 0.09 | 0.07 | met |
+| model IIP3, tones at 5.3 and 10.3 MHz | at least -4 dBm | model | 6.99 | 4.83 | 7.09 | 7.08 | met |
+| model IIP3, stretch | at least 0 dBm | model | 6.99 | 4.83 | 7.09 | 7.08 | met |
+| noise, stretch | at most 3.0 nV/rtHz | extracted | 3.91 | | | | not met |
+| least gap between adjacent LO windows | at least 0 ps | extracted | 10.75 | 24.71 | 23.28 | 4.14 | met |
+| supply current with en low and the LO running | at most 10 uA | extracted | 1.38 | 0.16 | 1.89 | 1.35 | met |
+| TIA output fall over an in-band DC sweep | at most 5 mV | schematic | | 0 | | | met |
+| model's cubic fit against the gm block's own IIP3 | at most 1 dB | model against schematic | 0.16 | 0.13 | 0.19 | 0.16 | met |
+| closed-path on-resistance of the core | at most 70 ohm | drawn core | 38.7 | 64.7 | 66.7 | 28.0 | met |
+
+The blocker row is the one binding row not met. At slow_cold the wanted tone's gain falls by 1.07 dB in the Gm's current into the core, by 0.38 dB in the core's conversion and by 0.00 dB in the TIA. It stays open after three recorded design attempts, which signoff/pending lists. The sideband ratio is taken without mismatch and moves with the integration method, so it shows the quadrature order with margin, and the image from mismatch is the image-rejection row.
 
 ## Main curves
 
-PLOTS
+Each plot below is made by `make plots` (or its own target) from fresh simulations, and its footer names the make target, the commit and the simulation command that made it.
+
+![baseband response](plots/baseband_response.png)
+
+The TIA's transimpedance with the core's highest baseband source resistance, 1210 ohm, at three corners (`make plot_response`, the `tia_ac` bench). The -3 dB frequency moves from 1.06 MHz at slow_cold to 1.58 MHz at fast_cold, with the feedback resistor and capacitor.
+
+![gain change against blocker level](plots/blocker_desense.png)
+
+The gain change of a -40 dBm wanted tone 300 kHz above the LO against the level of a blocker 5 MHz above the LO, at slow_cold (`make plot_blocker`). The curve is the model, and the square is the `blocker` bench on the transistors at -12 dBm. The model shows less loss than the transistors, as the Model section explains. A transistor sweep over blocker level has not been run, because each level takes two 1 us Gear runs, 12 to 15 minutes in CI.
+
+![image rejection](plots/image_rejection.png)
+
+Image rejection of each of the 20 fixed-seed mismatch samples at tt (`make plot_image`, the `iq_mismatch` bench), from the mismatched LO path and TIA gains. The worst, seed 9, reads 39.5 dB.
+
+![noise](plots/noise.png)
+
+The input-referred noise estimate against baseband offset at tt (`make plot_noise`, the `noise` bench). The RF part is flat, and the baseband part rises toward low offsets with the flicker noise of the op-amp's input pair. The estimate exceeds 4.0 nV/rtHz below about 230 kHz and is lowest, 3.72 nV/rtHz, near 1.3 MHz. The specification holds it at 300 kHz only. At each offset the conversion gain measured at 300 kHz is scaled by the TIA's own response there, so the curve is an estimate in the same sense as the row.
+
+![switch core](switch_core.png)
+
+![LO buffer](lo_buffer.png)
+
+The drawn switch core (1777 um²) and one LO buffer (411 um²), from `make pictures`. The core's 16 switches stand in two rows with the I and Q windows about one centre and a dummy at each row end. One buffer layout serves all four phases and meets the core's LO lines at its left edge.
 
 ## Model
 
@@ -95,7 +142,25 @@ The bench sets every coefficient before the first clock, from plusargs. Each com
 
 The `model` bench makes all of these runs at the corner it is given, writes the coefficients into coefficients.txt in its run folder, and then holds the model to the transistors. A tone 300 kHz above the LO at -40 dBm gives the gain of the whole mixer, with the drawn core and buffers, and the model must agree within 0.5 dB. Two tones 5.3 and 10.3 MHz above the LO at -30 dBm each give the model's third-order product at 300 kHz, from which the bench prints the IIP3 in available power. It also checks that the fitted cubic reproduces the gm block's own two-tone IIP3 at -25 dBm within 1 dB.
 
-MODELTABLE
+| coefficient | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| g1 of the gm block, mS | 6.90 | 6.08 | 6.16 | 7.74 |
+| gm block's own IIP3 at -25 dBm per tone, dBm | 7.13 | 4.91 | 7.25 | 7.24 |
+| IIP3 of the fitted cubic, dBm | 6.97 | 4.78 | 7.05 | 7.08 |
+| TIA gain, ohm | 1791 | 1953 | 1954 | 1612 |
+| TIA pole, MHz | 1.261 | 1.055 | 1.033 | 1.566 |
+| largest error of the pole fit up to 3 MHz, dB | 0.13 | 0.12 | 0.21 | 0.10 |
+| core loss, dB | -0.23 | -0.88 | -0.92 | 0.05 |
+| TIA output limit, V | 0.448 | 0.364 | 0.341 | 0.499 |
+| large in-band level, dBm | -17.3 | -16.3 | -16.4 | -17.6 |
+| compression of the transistors at that level, dB | -2.96 | -4.58 | -5.33 | -1.46 |
+| transistor gain at 300 kHz, dB | 14.51 | 13.39 | 13.49 | 14.95 |
+| model gain at 300 kHz, dB | 14.44 | 13.34 | 13.40 | 14.88 |
+| model IIP3, dBm | 6.99 | 4.83 | 7.09 | 7.08 |
+
+These are the figures that the `model` bench printed at each corner in the clean-clone run of commit be86216. The core loss lumps together everything between the gm block's current into its 50 ohm load and the TIA's input current in the whole mixer, so it can come out slightly positive, as at fast_cold. The model's IIP3 is set by the Gm's cubic term, because at -30 dBm per tone the TIA stays well below its limit.
+
+SWEEP
 
 Note the model's limits. The gm block is fitted into a fixed 50 ohm load. In the whole mixer the core's RF input impedance rises under a strong blocker, so the Gm's current into the core falls more than its own cubic predicts, and the model shows less blocker desense than the transistors do (see the plot above). The model has no noise, no I/Q mismatch and no LO path.
 
