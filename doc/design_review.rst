@@ -51,7 +51,7 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
      - The model cannot learn the Gm's cubic term from in-band compression.
      - serious
      - The cubic term comes from two-tone runs of the gm block alone at RF, and the TIA's output limit from in-band compression of the whole mixer.
-     - ``model`` at every corner, its own row gm_fit_agreement, and tests/test_model_fit.py, which recovers a known polynomial from synthetic two-tone records. Result: the fitted cubic's IIP3 lies within 0.13 to 0.19 dB of the gm block's own at -25 dBm per tone, and the model reads an IIP3 of 4.83 to 7.09 dBm and agrees with the transistor gain within 0.05 to 0.09 dB, in the clean-clone ``.ci/run`` of commit be86216. The in-band compression reached the TIA's limit at 0.34 to 0.50 V, near -16 to -18 dBm, above R8's estimate of -24 to -22 dBm.
+     - ``model`` at every corner, its own row gm_fit_agreement, and tests/test_model_fit.py, which recovers a known polynomial from synthetic two-tone records. Result: the fitted cubic's IIP3 lies within 0.13 to 0.19 dB of the gm block's own at -25 dBm per tone, and the model reads an IIP3 of 4.83 to 7.09 dBm and agrees with the transistor gain within 0.05 to 0.09 dB, in the clean-clone ``.ci/run`` of commit be86216. The TIA's output limit came out at 0.34 to 0.50 V. In development runs of the ``model`` bench at tt the transistors held their gain within 0.06 dB at -22 dBm and lost 0.52 dB at -20 dBm, so the clip begins near -21 dBm, close to R8's estimate of -24 to -22 dBm.
    * - R9
      - The CPU budget was about 2.8 times low.
      - minor

@@ -169,11 +169,11 @@ def git(*words):
 def footer(target, command):
     """Two lines that name the run: the make target and commit, then the simulation command.
 
-    The figures themselves are left out of the status, since remaking them changes the tree and
-    nothing that they show depends on them.
+    The figures and the model's sweep table are left out of the status, since remaking them changes
+    the tree and nothing that they show depends on them.
     """
     commit = git("rev-parse", "--short", "HEAD")
-    changed = git("status", "--porcelain", "--", ".", ":(exclude)doc/plots", ":(exclude)doc/*.png")
+    changed = git("status", "--porcelain", "--", ".", ":(exclude)doc/plots", ":(exclude)doc/*.png", ":(exclude)doc/model_sweep.csv")
     state = ", uncommitted changes" if changed else ""
     return f"make {target}, commit {commit}{state}\n{command}"
 

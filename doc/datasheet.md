@@ -27,7 +27,7 @@ The block is analog only. It contains no logic, so it has no logic bench, reset 
 | baseband load | 2 pF on each output pin |
 | output common-mode level | 0.26 to 0.40 V over the corners, set inside |
 | conversion gain | differential output voltage over the differential voltage at rf_p and rf_n |
-| available power | from the 100 ohm differential source; -12 dBm is 0.225 V peak differential into the block |
+| available power | from the 100 ohm differential source, so -12 dBm is 0.225 V peak differential at a high-impedance input |
 
 The corners that every row is judged at are these:
 
@@ -55,7 +55,7 @@ Feed the LO as four full-swing sines and the RF through the LNA's differential o
 | phase order | lo_in 180 degrees from lo_ip, lo_qp 90 degrees behind lo_ip, lo_qn 180 degrees from lo_qp |
 | frequency | 920 MHz |
 
-Each buffer inverts, so the I+ switches are clocked from lo_in, and so on for each phase. The buffers' first stage sets each gate clock's duty from the sine's crossing of its own threshold, so the gaps between adjacent conduction windows depend on the LO's slope. With the sines above, the least gap is 4.1 ps at fast_cold and up to 24.7 ps at slow_cold, on the drawn buffers and core. A slower or distorted LO narrows the gaps at the fast corner first, and an overlap lets I and Q conduct together. If Q leads I instead of lagging it, the wanted channel lands at the negative offset in I + jQ, which is the image.
+Each buffer inverts, so the I+ switches are clocked from lo_in, and so on for each phase. The buffers' first stage sets each gate clock's duty from the sine's crossing of its own threshold, so the gaps between adjacent conduction windows depend on the LO's slope. With the sines above, the least gap on the drawn buffers and core is 4.1 ps at fast_cold and 24.7 ps at slow_cold. A slower or distorted LO narrows the gaps at the fast corner first, and an overlap lets I and Q conduct together. If Q leads I instead of lagging it, the wanted channel lands at the negative offset in I + jQ, which is the image.
 
 ## Results
 
@@ -138,7 +138,7 @@ The bench sets every coefficient before the first clock, from plusargs. Each com
 | gm_limit_v | the same fit | the drive at which the cubic turns over |
 | tia_gain_ohm, tia_pole_hz | the TIA alone, driven by a current through the core's baseband source impedance | a single-pole fit of its transimpedance from 10 kHz to 3 MHz |
 | core_loss (complex) | the whole mixer at -30 dBm, RF at the LO frequency, drawn core and buffers | the settled I and Q levels over g1, sqrt(2)/pi and R |
-| tia_limit_v | the whole mixer, in band, 2 to 6 dB into compression | the level at which the model's settled output matches the transistors' |
+| tia_limit_v | the whole mixer, RF at the LO frequency, driven 2 to 6 dB past the TIA's limit | the level at which the model's settled output matches the transistors' |
 
 The `model` bench makes all of these runs at the corner it is given, writes the coefficients into coefficients.txt in its run folder, and then holds the model to the transistors. A tone 300 kHz above the LO at -40 dBm gives the gain of the whole mixer, with the drawn core and buffers, and the model must agree within 0.5 dB. Two tones 5.3 and 10.3 MHz above the LO at -30 dBm each give the model's third-order product at 300 kHz, from which the bench prints the IIP3 in available power. It also checks that the fitted cubic reproduces the gm block's own two-tone IIP3 at -25 dBm within 1 dB.
 
@@ -160,8 +160,8 @@ The `model` bench makes all of these runs at the corner it is given, writes the 
 
 These are the figures that the `model` bench printed at each corner in the clean-clone run of commit be86216. The core loss lumps together everything between the gm block's current into its 50 ohm load and the TIA's input current in the whole mixer, so it can come out slightly positive, as at fast_cold. The model's IIP3 is set by the Gm's cubic term, because at -30 dBm per tone the TIA stays well below its limit.
 
-SWEEP
+scripts/model_sweep.py runs two longer records on the slow_cold coefficients, and `make plot_blocker` writes both into doc/model_sweep.csv. The blocker sweep is the curve in the plot above. It stays within 1 dB up to a -8 dBm blocker (-0.96 dB) and then falls to -4.2 dB at -6 dBm. There the blocker, cut by the TIA's pole to about 0.43 V peak at the output, passes the TIA's output limit of 0.364 V, and the clipped output takes the wanted tone down with it. The two-tone sweep, tones at 5.3 and 10.3 MHz from -40 to -10 dBm each, keeps the third-order product on its 3 to 1 slope throughout, so the model's IIP3 reads 4.83 dBm at every level. At -10 dBm each the pair still stays below the Gm's turning point, and the product at 300 kHz comes from the Gm's cubic term to the table's precision.
 
-Note the model's limits. The gm block is fitted into a fixed 50 ohm load. In the whole mixer the core's RF input impedance rises under a strong blocker, so the Gm's current into the core falls more than its own cubic predicts, and the model shows less blocker desense than the transistors do (see the plot above). The model has no noise, no I/Q mismatch and no LO path.
+Note the model's limits. The gm block is fitted into a fixed 50 ohm load. In the whole mixer the core's RF input impedance rises under a strong blocker (C1 in doc/design_review.rst), so the Gm's current into the core falls more than its own cubic predicts, and the model shows less blocker desense than the transistors do (see the plot above). The model has no noise, no I/Q mismatch and no LO path.
 
 You can run the bench at one corner with `make bench BENCH=model CORNER=slow_cold`, and `scripts/model_sweep.py` runs longer records on the coefficients that it wrote.
