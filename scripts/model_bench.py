@@ -189,7 +189,10 @@ class Model:
         result = subprocess.run(["vvp", "-n", str(self.program)] + arguments, capture_output=True, text=True)
         if result.returncode != 0 or "wrote" not in result.stdout:
             raise MeasurementError(f"the model run failed: {(result.stdout + result.stderr).strip()[-300:]}")
-        table = np.loadtxt(output, ndmin=2)
+        try:
+            table = np.loadtxt(output, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise MeasurementError(f"{output} cannot be read: {error}") from None
         expected = int(round(record / MODEL_STEP_S))
         if table.shape != (expected, 2) or not np.all(np.isfinite(table)):
             raise MeasurementError(f"{output} does not hold {expected} finite rows of I and Q")

@@ -160,7 +160,7 @@ The `model` bench makes all of these runs at the corner it is given, writes the 
 
 These are the figures that the `model` bench printed at each corner in the clean-clone run of commit be86216. The core loss lumps together everything between the gm block's current into its 50 ohm load and the TIA's input current in the whole mixer, so it can come out slightly positive, as at fast_cold. The model's IIP3 is set by the Gm's cubic term, because at -30 dBm per tone the TIA stays well below its limit.
 
-scripts/model_sweep.py runs two longer records on the slow_cold coefficients, and `make plot_blocker` writes both into doc/model_sweep.csv. The blocker sweep is the curve in the plot above. It stays within 1 dB up to a -8 dBm blocker (-0.96 dB) and then falls to -4.2 dB at -6 dBm. There the blocker, cut by the TIA's pole to about 0.43 V peak at the output, passes the TIA's output limit of 0.364 V, and the clipped output takes the wanted tone down with it. The two-tone sweep, tones at 5.3 and 10.3 MHz from -40 to -10 dBm each, keeps the third-order product on its 3 to 1 slope throughout, so the model's IIP3 reads 4.83 dBm at every level. At -10 dBm each the pair still stays below the Gm's turning point, and the product at 300 kHz comes from the Gm's cubic term to the table's precision.
+scripts/model_sweep.py runs two longer records on the slow_cold coefficients, and `make plot_blocker` writes both into doc/model_sweep.csv. The blocker sweep is the curve in the plot above. It stays within 1 dB up to a -8 dBm blocker (-0.96 dB) and then falls to -4.2 dB at -6 dBm. There the blocker, cut by the TIA's pole to about 0.42 V peak at the output, passes the TIA's output limit of 0.364 V, and the clipped output takes the wanted tone down with it. The two-tone sweep, tones at 5.3 and 10.3 MHz from -40 to -10 dBm each, keeps the third-order product on its 3 to 1 slope throughout, so the model's IIP3 reads 4.83 dBm at every level. At -10 dBm each the pair still stays below the Gm's turning point, and the product at 300 kHz comes from the Gm's cubic term to the table's precision.
 
 Note the model's limits. The gm block is fitted into a fixed 50 ohm load. In the whole mixer the core's RF input impedance rises under a strong blocker (C1 in doc/design_review.rst), so the Gm's current into the core falls more than its own cubic predicts, and the model shows less blocker desense than the transistors do (see the plot above). The model has no noise, no I/Q mismatch and no LO path.
 
