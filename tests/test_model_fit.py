@@ -143,3 +143,25 @@ def test_missing_two_tone_record_fails(tmp_path):
 
     with pytest.raises(MeasurementError, match="missing"):
         read_columns(tmp_path / "two_tone.txt", 2)
+
+
+def test_coefficients_read_back(tmp_path):
+    import model_sweep
+
+    lines = [f"{name} {0.5 + k:.9e}" for k, name in enumerate(model_sweep.NAMES)]
+    (tmp_path / "coefficients.txt").write_text("\n".join(lines) + "\n")
+    values = model_sweep.read_coefficients(tmp_path / "coefficients.txt")
+    assert values["tia_limit_v"] == pytest.approx(0.5 + model_sweep.NAMES.index("tia_limit_v"))
+
+
+def test_coefficients_missing_or_garbled_fail(tmp_path):
+    import model_sweep
+
+    with pytest.raises(MeasurementError, match="missing"):
+        model_sweep.read_coefficients(tmp_path / "coefficients.txt")
+    (tmp_path / "coefficients.txt").write_text("gm_linear_re 7e-3\ngm_linear_im seven\n")
+    with pytest.raises(MeasurementError, match="not a name and a number"):
+        model_sweep.read_coefficients(tmp_path / "coefficients.txt")
+    (tmp_path / "coefficients.txt").write_text("gm_linear_re 7e-3\n")
+    with pytest.raises(MeasurementError, match="holds no gm_linear_im"):
+        model_sweep.read_coefficients(tmp_path / "coefficients.txt")
