@@ -133,7 +133,7 @@ A whole-mixer transient costs about 1.5 to 2.5 ms per Newton iteration, most of 
 | model, tone at 300 kHz | 1.2 us | trapezoids, trtol 20 | 319 s | 279 s | 268 s | 331 s |
 | model, gm block, each of three levels | 0.3 us | Gear, 20 ps steps | 17 to 24 s | 19 to 25 s | 19 to 28 s | 22 to 26 s |
 
-These times are with every core busy, and most runs took 1.3 to 2.5 times as long as in the run of commit 4910540 before the model bench was added (gain 121 to 152 s, function 269 to 368 s, blocker 708 s, noise 299 s, power 62 s). Every other deck takes a minute or less. `blocker` alone runs longer than ten minutes, so it carries `minutes = 60` in signoff/quadmix.toml and stays in signoff/pending as deck_time. The clean-clone `.ci/run` with an empty HOME took 21 minutes 46 s of wall time on 8 cores (140 CPU-minutes), against 13 minutes 40 s (68 CPU-minutes) before the model bench and its planted fault, which reruns the model bench at every corner, were added.
+These times are with every core busy, and most runs took 1.3 to 2.5 times as long as in the run of commit 4910540 before the model bench was added (gain 121 to 152 s, function 269 to 368 s, blocker 708 s, noise 299 s, power 62 s). Every other deck takes a minute or less. `blocker` alone runs longer than ten minutes, so it carries `minutes = 60` in signoff/quadmix.toml and stays in signoff/pending as deck_time. The clean-clone `.ci/run` with an empty HOME took 21 minutes 46 s of wall time on 8 cores (140 CPU-minutes), against 13 minutes 40 s (68 CPU-minutes) before the model bench and its planted fault, which reruns the model bench at every corner, were added. The clean-clone run of commit 0b5ebff read the same figure for every row and took 19 minutes 53 s (123 CPU-minutes), with 816 s for `blocker`.
 
 ## Documents
 
