@@ -18,7 +18,7 @@ LO_HZ = 920e6
 TONE_OFFSET_HZ = 300e3
 
 # transconductor two-tone runs
-# Available power of each tone; the lowest level gives the block's own intercept.
+# Available power of each tone. The lowest level gives the block's own intercept.
 GM_LEVELS_DBM = (-25, -20, -15)
 GM_TONES_HZ = (915e6, 925e6)
 GM_PRODUCTS_HZ = (905e6, 935e6)
@@ -90,7 +90,7 @@ PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE]
 
 
 def read_log(text, needed, name):
-    """The named values that a run printed; an error line or a missing value fails."""
+    """The named values that a run printed. An error line or a missing value fails."""
     errors = [line for line in text.splitlines() if FAILED.search(line)]
     if errors:
         raise MeasurementError(f"{name}: {errors[0].strip()}")
@@ -229,7 +229,8 @@ def main():
     log(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, runs in {base}")
 
     # run the blocks and the whole mixer
-    # The three whole-mixer runs take minutes each and run side by side; the block runs share a fourth worker.
+    # The tone run and the small level run side by side, and the large level follows the small one.
+    # The block runs share a fourth worker.
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         small = pool.submit(level_run, base, top, "small", model_fit.emf_peak(SMALL_DBM))
 

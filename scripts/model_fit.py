@@ -70,7 +70,7 @@ def two_tone_terms(low, high):
     """Envelope terms of a cubic stage under two tones of complex amplitudes `low` and `high`.
 
     For y = g1 x + g3 |x|^2 x, the tone at the low frequency is g1 low + g3 (|low|^2 + 2|high|^2) low
-    and the product at twice the low frequency less the high one is g3 low^2 conj(high); the high side
+    and the product at twice the low frequency less the high one is g3 low^2 conj(high). The high side
     mirrors both. Returns, for the outputs (low tone, high tone, low product, high product), the
     factors of g1 and of g3.
     """
