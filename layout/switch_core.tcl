@@ -6,6 +6,9 @@
 # Every path is an RF-side switch and a baseband-side switch side by side, joined by one strap.
 # The four LO lines run in a channel above the upper row and below the lower row, all of one
 # length, and the RF and baseband lines share the channel between the rows.
+# Every LO line runs between two grounded shield lines, in both channels and on its Metal5 join,
+# so that all four see the same neighbours and the same load. The lower channel holds the lines
+# in the reverse order of the upper one, which gives every line the same total riser length.
 
 source [file join [file dirname [file normalize [info script]]] drawing.tcl]
 set output [enter_output_folder switch_core]
@@ -39,7 +42,10 @@ set row_upper 0.0
 set row_lower -9.2
 set channel_middle -4.6
 set track_width 0.3
-set track_pitch 0.7
+# An LO line 0.8 um from each shield carries 64 fF of wiring; 0.4 um gave it 85 fF.
+set track_pitch 1.1
+set join_width 0.4
+set join_pitch 1.2
 set line_width 0.4
 set line_pitch 0.8
 
@@ -73,8 +79,14 @@ set lower_row {
     {n0 rf gate_ip rf_n} {n0 bb gate_qn bb_in}
 }
 
-# LO tracks counted outward from each row, and lines of the middle channel from the upper row down
-set track_index {gate_ip 0 gate_qp 1 gate_in 2 gate_qn 3}
+# LO tracks counted outward from each row, shields on the even tracks, and lines of the middle
+# channel from the upper row down
+set join_index {gate_ip 0 gate_qp 1 gate_in 2 gate_qn 3}
+set track_index {
+    upper {gate_ip 1 gate_qp 3 gate_in 5 gate_qn 7}
+    lower {gate_ip 7 gate_qp 5 gate_in 3 gate_qn 1}
+}
+set shield_tracks {0 2 4 6 8}
 set line_index {rf_p 0 bb_ip 1 bb_qn 2 bb_qp 3 bb_in 4 rf_n 5}
 
 proc track_y {row k} {
@@ -144,7 +156,7 @@ proc place_row {row entries y} {
         # lift the gate to its LO track
         set bar_low [expr {$y + $sign * $gate_bar_low}]
         set bar_high [expr {$y + $sign * $gate_bar_high}]
-        set track_target [track_y $row [dict get $track_index $gate]]
+        set track_target [track_y $row [dict get $track_index $row $gate]]
         foreach offset {-2.0 2.0} {
             set sx [expr {$x + $offset}]
             rect metal2 [expr {$sx - 0.4}] $bar_low [expr {$sx + 0.4}] $bar_high
@@ -166,23 +178,49 @@ dict for {net j} $line_index {
     pin $net metal4 [expr {$x_right - 0.4}] [expr {$ly - $line_width / 2}] $x_right [expr {$ly + $line_width / 2}]
 }
 
-# run the LO tracks and join the two channels at the left edge
-set x_lo_left [expr {$x_left - 3.4}]
-dict for {gate k} $track_index {
-    set upper_y [track_y upper $k]
-    set lower_y [track_y lower $k]
-    rect metal4 $x_lo_left [expr {$upper_y - $track_width / 2}] $x_right [expr {$upper_y + $track_width / 2}]
-    rect metal4 $x_lo_left [expr {$lower_y - $track_width / 2}] $x_right [expr {$lower_y + $track_width / 2}]
-    set vx [expr {$x_lo_left + 0.4 + $k * 0.8}]
-    rect metal5 [expr {$vx - 0.2}] [expr {$lower_y - 0.2}] [expr {$vx + 0.2}] [expr {$upper_y + 0.2}]
+# run the LO tracks and their shields
+# Joins and shields alternate on Metal5 at the left edge, a shield first and last.
+set join_columns [expr {2 * [dict size $join_index] + 1}]
+proc join_x {column} {
+    global x_left join_pitch join_columns
+    return [expr {$x_left - 0.6 - ($join_columns - 1 - $column) * $join_pitch}]
+}
+set x_lo_left [expr {[join_x 0] - 0.4}]
+foreach row {upper lower} {
+    foreach k [concat $shield_tracks [dict values [dict get $track_index $row]]] {
+        set y [track_y $row $k]
+        rect metal4 $x_lo_left [expr {$y - $track_width / 2}] $x_right [expr {$y + $track_width / 2}]
+    }
+}
+
+# join the two channels of each LO line at the left edge
+dict for {gate k} $join_index {
+    set upper_y [track_y upper [dict get $track_index upper $gate]]
+    set lower_y [track_y lower [dict get $track_index lower $gate]]
+    set vx [join_x [expr {2 * $k + 1}]]
+    rect metal5 [expr {$vx - $join_width / 2}] [expr {$lower_y - 0.2}] [expr {$vx + $join_width / 2}] [expr {$upper_y + 0.2}]
     rect via4 [expr {$vx - 0.15}] [expr {$upper_y - 0.15}] [expr {$vx + 0.15}] [expr {$upper_y + 0.15}]
     rect via4 [expr {$vx - 0.15}] [expr {$lower_y - 0.15}] [expr {$vx + 0.15}] [expr {$lower_y + 0.15}]
     pin $gate metal5 [expr {$vx - 0.2}] [expr {$channel_middle - 0.2}] [expr {$vx + 0.2}] [expr {$channel_middle + 0.2}]
 }
 
+# shield the joins and tie them to every shield track they cross
+set shield_outer [lindex $shield_tracks end]
+for {set column 0} {$column < $join_columns} {incr column 2} {
+    set vx [join_x $column]
+    rect metal5 [expr {$vx - $join_width / 2}] [expr {[track_y lower $shield_outer] - 0.2}] \
+        [expr {$vx + $join_width / 2}] [expr {[track_y upper $shield_outer] + 0.2}]
+    foreach row {upper lower} {
+        foreach k $shield_tracks {
+            set y [track_y $row $k]
+            rect via4 [expr {$vx - 0.15}] [expr {$y - 0.15}] [expr {$vx + 0.15}] [expr {$y + 0.15}]
+        }
+    }
+}
+
 # tie the substrate and the dummies to vss
-set tap_upper [expr {[track_y upper 3] + 1.0}]
-set tap_lower [expr {[track_y lower 3] - 1.0}]
+set tap_upper [expr {[track_y upper $shield_outer] + 1.0}]
+set tap_lower [expr {[track_y lower $shield_outer] - 1.0}]
 foreach {row y tap sign} [list upper $row_upper $tap_upper 1 lower $row_lower $tap_lower -1] {
     rect ptap $x_lo_left [expr {$tap - 0.5}] $x_right [expr {$tap + 0.5}]
     rect ptapc [expr {$x_lo_left + 0.2}] [expr {$tap - 0.2}] [expr {$x_right - 0.2}] [expr {$tap + 0.2}]
@@ -204,6 +242,12 @@ foreach {row y tap sign} [list upper $row_upper $tap_upper 1 lower $row_lower $t
         rect metal2 [expr {$x - 0.3}] [expr {$tap - 0.3}] [expr {$x + 0.3}] [expr {$tap + 0.3}]
         rect via2 [expr {$x - 0.15}] [expr {$tap - 0.15}] [expr {$x + 0.15}] [expr {$tap + 0.15}]
         rect via1 [expr {$x - 0.15}] [expr {$tap - 0.15}] [expr {$x + 0.15}] [expr {$tap + 0.15}]
+
+        # tie the shield tracks to the dummy's strap
+        foreach k $shield_tracks {
+            set sy [track_y $row $k]
+            rect via3 [expr {$x - 0.15}] [expr {$sy - 0.15}] [expr {$x + 0.15}] [expr {$sy + 0.15}]
+        }
     }
 }
 pin vss metal1 $x_lo_left [expr {$tap_upper - 0.4}] [expr {$x_lo_left + 0.8}] [expr {$tap_upper + 0.4}]

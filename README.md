@@ -68,7 +68,7 @@ The switch core and the LO buffer are drawn by layout/switch_core.tcl and layout
 
 ![switch core](doc/switch_core.png)
 
-The core's 16 switches, 48 um each in 16 fingers, stand in two rows with a dummy at each row end. The upper row holds the RF+ paths in window order W0 W1 W3 W2 and the lower row the RF- paths in order W2 W3 W1 W0, so the I windows (W0, W2) and the Q windows (W1, W3) share one centre in both directions. Every path is an RF-side switch beside its baseband-side switch, joined by one strap. The four LO lines run the full length above and below the rows on Metal4 and join on Metal5 at the left edge, where the buffers meet them. Each LO line drives two RF-side and two baseband-side gates. The RF and baseband lines share the channel between the rows.
+The core's 16 switches, 48 um each in 16 fingers, stand in two rows with a dummy at each row end. The upper row holds the RF+ paths in window order W0 W1 W3 W2 and the lower row the RF- paths in order W2 W3 W1 W0, so the I windows (W0, W2) and the Q windows (W1, W3) share one centre in both directions. Every path is an RF-side switch beside its baseband-side switch, joined by one strap. The four LO lines run the full length above and below the rows on Metal4 and join on Metal5 at the left edge, where the buffers meet them. Every LO line runs between two grounded shield lines, 0.8 um from each, on both Metal4 channels and on its Metal5 join, and the lower channel holds the lines in the reverse order of the upper one. So every line sees the same neighbours and the same riser length, and carries the same wiring load. The shields reach vss through the dummies' straps and the Metal5 shields between the joins. Each LO line drives two RF-side and two baseband-side gates. The RF and baseband lines share the channel between the rows.
 
 ![LO buffer](doc/lo_buffer.png)
 
@@ -76,7 +76,7 @@ One LO buffer layout serves all four phases. Its columns are, from the left, the
 
 | block | configuration | row of its own | area |
 |---|---|---|---|
-| switch_core | signoff/switch_core.toml | path on-resistance at 1 mA, at most 70 ohm | 1777 um² |
+| switch_core | signoff/switch_core.toml | path on-resistance at 1 mA, at most 70 ohm | 3128 um² |
 | lo_buffer | signoff/lo_buffer.toml | least gap between adjacent windows, at least 0 ps | 411 um² |
 
 DRC runs the kit's KLayout rules except density and antennas, and LVS runs Magic and netgen. signoff/switch_core.toml also holds a planted fault, two LO gates swapped in the drawn core, which LVS must refuse.

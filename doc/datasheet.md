@@ -110,7 +110,7 @@ The input-referred noise estimate against baseband offset at tt (`make plot_nois
 
 ![LO buffer](lo_buffer.png)
 
-The drawn switch core (1777 um²) and one LO buffer (411 um²), from `make pictures`. The core's 16 switches stand in two rows with the I and Q windows about one centre and a dummy at each row end. One buffer layout serves all four phases and meets the core's LO lines at its left edge.
+The drawn switch core (3128 um²) and one LO buffer (411 um²), from `make pictures`. The core's 16 switches stand in two rows with the I and Q windows about one centre and a dummy at each row end. Each LO line runs between two grounded shield lines, so all four carry the same wiring load. One buffer layout serves all four phases and meets the core's LO lines at its left edge.
 
 ## Model
 
