@@ -10,8 +10,8 @@ XPE enable_bar en vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ; en is static, as XN
 * gate clock, and threshold mismatch over the sine's slope of 3.4 V/ns at 1.2 V becomes skew.
 * Its devices are sized for matching, not for drive.
 XP1E head enable_bar vdd vdd sg13_lv_pmos w=27.2u l=0.13u ng=8 ; series enable switch, 2.5 times XP1 so that it costs XP1 little drive
-XP1 first in head vdd sg13_lv_pmos w=11u l=0.13u ng=8 ; p/n 1.4 behind the enable switch puts the duty near 48 %, so windows do not overlap at 0.5 V
-XN1 first in vss vss sg13_lv_nmos w=8.0u l=0.13u ng=4 ; 8 times the first cut's area: 1.0 um gave 0.23 dB sigma of window gain error
+XP1 first in head vdd sg13_lv_pmos w=11u l=0.13u ng=8 ; p/n 1.25 behind the enable switch puts the duty near 47.5 % at tt, so windows keep a gap at 0.5 V under mismatch
+XN1 first in vss vss sg13_lv_nmos w=8.8u l=0.13u ng=4 ; 8.8 times the first cut's area: 1.0 um gave 0.23 dB sigma of window gain error
 XN1E first enable_bar vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ; holds the first stage low while disabled, so the gate clock stays low; as XNE
 
 * second stage

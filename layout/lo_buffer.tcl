@@ -15,7 +15,7 @@ set output [enter_output_folder lo_buffer]
 set columns_list {
     {enable {XNE 1.0 1 en vss enable_bar} {XPE 1.0 1 en vdd enable_bar} enable_bar}
     {hold {XN1E 1.0 1 enable_bar vss first} {XP1E 3.4 8 enable_bar vdd head} ""}
-    {first {XN1 2.0 4 in vss first} {XP1 1.375 8 in head first} first}
+    {first {XN1 2.2 4 in vss first} {XP1 1.375 8 in head first} first}
     {second {XN2 1.7 6 first vss second} {XP2 2.05 12 first vdd second} second}
     {output {XN3 3.3 4 second vss out} {XP3 4.8 8 second vdd out} out}
 }
