@@ -47,12 +47,15 @@ The design adds rows of its own, in the same configuration and in the drawn bloc
 
 | row | limit | source | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| LO window gap | at least 0 ps | extracted | 10.75 | 24.71 | 23.28 | 4.14 | met |
+| LO window gap | at least 0 ps | extracted | 18.94 | 34.61 | 33.71 | 11.35 | met |
+| LO window gap, worst of 20 seeds | at least 0 ps | extracted | | | | 5.40 | met |
 | disabled supply, LO running | at most 10 uA | extracted | 1.38 | 0.16 | 1.89 | 1.35 | met |
 | TIA in-band level fall | at most 5 mV | schematic | | 0 | | | met |
 | model's cubic fit against the gm block's own IIP3 | at most 1 dB | model against schematic | 0.16 | 0.13 | 0.19 | 0.16 | met |
 | path resistance (signoff/switch_core.toml) | at most 70 ohm | drawn core | 38.7 | 64.7 | 66.7 | 28.0 | met |
-| window gap, schematic core as load (signoff/lo_buffer.toml) | at least 0 ps | drawn buffer | 15.20 | 33.61 | 31.66 | 6.13 | met |
+| window gap, schematic core as load (signoff/lo_buffer.toml) | at least 0 ps | drawn buffer | 21.45 | 40.86 | 39.20 | 11.85 | met |
+
+The three LO window rows and the path resistance come from runs of commit 5da277e, after the LO lines were shielded and the buffers' first stage was re-centred (doc/failures.md). The two LO window rows on the drawn buffers and core come from `signoff sim signoff/quadmix.toml lo_windows --corner tt,slow_cold,slow_hot,fast_cold -j 2 --out build/lo_corners` and `signoff sim signoff/quadmix.toml lo_windows --corner fast_cold --samples 20 -j 3 --out build/lo_mismatch`, and the drawn blocks' rows from `signoff run` on their configurations, which ended SIGNOFF PASS. The other rows were not rerun for that change. Spot runs of `gain` at slow_cold and slow_hot and of `power` at tt, at the same commit, read 13.71 dB, 13.62 dB and 16.96 mW.
 
 The drawn buffer reads wider gaps with the schematic core as its load, because that core has none of the LO lines' wiring capacitance. The row on the drawn buffers and core together is the one that holds for the product.
 
@@ -68,7 +71,7 @@ The switch core and the LO buffer are drawn by layout/switch_core.tcl and layout
 
 ![switch core](doc/switch_core.png)
 
-The core's 16 switches, 48 um each in 16 fingers, stand in two rows with a dummy at each row end. The upper row holds the RF+ paths in window order W0 W1 W3 W2 and the lower row the RF- paths in order W2 W3 W1 W0, so the I windows (W0, W2) and the Q windows (W1, W3) share one centre in both directions. Every path is an RF-side switch beside its baseband-side switch, joined by one strap. The four LO lines run the full length above and below the rows on Metal4 and join on Metal5 at the left edge, where the buffers meet them. Every LO line runs between two grounded shield lines, 0.8 um from each, on both Metal4 channels and on its Metal5 join, and the lower channel holds the lines in the reverse order of the upper one. So every line sees the same neighbours and the same riser length, and carries the same wiring load. The shields reach vss through the dummies' straps and the Metal5 shields between the joins. Each LO line drives two RF-side and two baseband-side gates. The RF and baseband lines share the channel between the rows.
+The core's 16 switches, 48 um each in 16 fingers, stand in two rows with a dummy at each row end. The upper row holds the RF+ paths in window order W0 W1 W3 W2 and the lower row the RF- paths in order W2 W3 W1 W0, so the I windows (W0, W2) and the Q windows (W1, W3) share one centre in both directions. Every path is an RF-side switch beside its baseband-side switch, joined by one strap. The four LO lines run the full length above and below the rows on Metal4 and join on Metal5 at the left edge, where the buffers meet them. Every LO line runs between two grounded shield lines, 0.8 um from each, on both Metal4 channels and on its Metal5 join, and the lower channel holds the lines in the reverse order of the upper one. So every line sees the same neighbours and the same riser length. In `make extracted` at commit 16fcce7 each carries 64.1 to 64.4 fF of wiring, where the unshielded lines of commit d193538 carried 62.2 (gate_ip), 80.5 (gate_in), 80.1 (gate_qp) and 64.1 fF (gate_qn). The shields reach vss through the dummies' straps and the Metal5 shields between the joins. Each LO line drives two RF-side and two baseband-side gates. The RF and baseband lines share the channel between the rows.
 
 ![LO buffer](doc/lo_buffer.png)
 

@@ -55,7 +55,7 @@ Feed the LO as four full-swing sines and the RF through the LNA's differential o
 | phase order | lo_in 180 degrees from lo_ip, lo_qp 90 degrees behind lo_ip, lo_qn 180 degrees from lo_qp |
 | frequency | 920 MHz |
 
-Each buffer inverts, so the I+ switches are clocked from lo_in, and so on for each phase. The buffers' first stage sets each gate clock's duty from the sine's crossing of its own threshold, so the gaps between adjacent conduction windows depend on the LO's slope. With the sines above, the least gap on the drawn buffers and core is 4.1 ps at fast_cold and 24.7 ps at slow_cold. A slower or distorted LO narrows the gaps at the fast corner first, and an overlap lets I and Q conduct together. If Q leads I instead of lagging it, the wanted channel lands at the negative offset in I + jQ, which is the image.
+Each buffer inverts, so the I+ switches are clocked from lo_in, and so on for each phase. The buffers' first stage sets each gate clock's duty from the sine's crossing of its own threshold, so the gaps between adjacent conduction windows depend on the LO's slope. With the sines above, the least gap on the drawn buffers and core is 11.4 ps at fast_cold and 34.6 ps at slow_cold, and 5.4 ps at the worst of 20 mismatch seeds at fast_cold. A slower or distorted LO narrows the gaps at the fast corner first, and an overlap lets I and Q conduct together. If Q leads I instead of lagging it, the wanted channel lands at the negative offset in I + jQ, which is the image.
 
 ## Results
 
@@ -78,11 +78,14 @@ Every figure below comes from the clean-clone `.ci/run` of commit be86216, which
 | model IIP3, tones at 5.3 and 10.3 MHz | at least -4 dBm | model | 6.99 | 4.83 | 7.09 | 7.08 | met |
 | model IIP3, stretch | at least 0 dBm | model | 6.99 | 4.83 | 7.09 | 7.08 | met |
 | noise, stretch | at most 3.0 nV/rtHz | extracted | 3.91 | | | | not met |
-| least gap between adjacent LO windows | at least 0 ps | extracted | 10.75 | 24.71 | 23.28 | 4.14 | met |
+| least gap between adjacent LO windows | at least 0 ps | extracted | 18.94 | 34.61 | 33.71 | 11.35 | met |
+| least gap between adjacent LO windows, worst of 20 mismatch seeds | at least 0 ps | extracted | | | | 5.40 | met |
 | supply current with en low and the LO running | at most 10 uA | extracted | 1.38 | 0.16 | 1.89 | 1.35 | met |
 | TIA output fall over an in-band DC sweep | at most 5 mV | schematic | | 0 | | | met |
 | model's cubic fit against the gm block's own IIP3 | at most 1 dB | model against schematic | 0.16 | 0.13 | 0.19 | 0.16 | met |
 | closed-path on-resistance of the core | at most 70 ohm | drawn core | 38.7 | 64.7 | 66.7 | 28.0 | met |
+
+The two LO window rows and the core's on-resistance come from runs of commit 5da277e, after the LO lines were shielded and the buffers' first stage was re-centred: `signoff sim signoff/quadmix.toml lo_windows --corner tt,slow_cold,slow_hot,fast_cold -j 2 --out build/lo_corners`, `signoff sim signoff/quadmix.toml lo_windows --corner fast_cold --samples 20 -j 3 --out build/lo_mismatch` and `signoff run signoff/switch_core.toml`. The other rows were not rerun for that change. Spot runs of `gain` at slow_cold and slow_hot and of `power` at tt, at the same commit, read 13.71 dB, 13.62 dB and 16.96 mW.
 
 The blocker row is the one binding row not met. At slow_cold the wanted tone's gain falls by 1.07 dB in the Gm's current into the core, by 0.38 dB in the core's conversion and by 0.00 dB in the TIA. It stays open after three recorded design attempts, which signoff/pending lists. The sideband ratio is taken without mismatch and moves with the integration method, so it shows the quadrature order with margin, and the image from mismatch is the image-rejection row.
 

@@ -117,3 +117,17 @@ Fix: a level that moves by less than 0.5% between its last two windows is taken 
 The first model fit divided the differential output voltage of the gm block by one load resistor, which counts the current into out_p and the current out of out_n both. The core's loss then read -6.26 dB at tt, of which 6.02 dB was the convention.
 
 Fix: the fit takes the current that circulates through the core, half of that, and the core's loss reads -0.23 dB at tt.
+
+## Adjacent windows overlapped under mismatch
+
+`lo_windows` over its 20 fixed seeds at fast_cold, on the drawn buffers and core, read a least gap of -1.64 ps at one seed, with a mean of 2.92 ps and a sigma of 1.90 ps, where the run without mismatch read 4.14 ps. Two things took the margin. In the drawn core gate_in and gate_qp ran between two other LO lines and gate_ip and gate_qn beside one, so the extracted netlist gave them 80.5 and 80.1 fF of wiring against 62.2 and 64.1 fF. Their falls were 2.6 ps slower, and the handovers they close read 4.14 and 4.36 ps against 6.59 and 6.90 ps. The first stage also put the duty at 48.5% at fast_cold, which left little room for a threshold mismatch that moves each handover by 2.2 to 2.4 ps sigma.
+
+Fix: every LO line runs between two grounded shield lines 0.8 um away, on both Metal4 channels and on its Metal5 join, and the lower channel holds the lines in the reverse order of the upper one, so all four lines see the same neighbours and riser lengths. Each now carries 64.1 to 64.4 fF. With shields 0.4 um away each line carried 85 fF, so the shield lines are spaced wider, and the core grew from 1777 to 3128 um². The first-stage NMOS then went from 8 to 8.8 um, which moves the duty to 48.1% at fast_cold and 47.4% at tt.
+
+| `lo_windows` at fast_cold | commit | without mismatch | worst of 20 seeds | mean | sigma |
+|---|---|---|---|---|---|
+| unshielded lines, 8 um first-stage NMOS | d193538 | 4.14 ps | -1.64 ps | 2.92 ps | 1.90 ps |
+| shielded lines, 8 um | 16fcce7 | 5.95 ps | -0.13 ps | 3.68 ps | 1.92 ps |
+| shielded lines, 8.8 um | 5da277e | 11.35 ps | 5.40 ps | 9.12 ps | 1.88 ps |
+
+Each row comes from `signoff sim signoff/quadmix.toml lo_windows --corner fast_cold --samples 20 -j 3` at its commit. Without mismatch the gaps at tt, slow_cold and slow_hot went from 10.75, 24.71 and 23.28 ps to 18.94, 34.61 and 33.71 ps, which shortens each window by 6 to 8 ps, under 3% of its 272 ps. `gain` at commit 5da277e read 13.71 dB at slow_cold and 13.62 dB at slow_hot, and `power` at tt 16.96 mW, against 13.64 dB, 13.74 dB and 17.00 mW in the clean-clone run of commit be86216. In `lo_windows` at tt the lighter LO lines save the four buffers 33 uA and the wider first stage adds 3.5 uA. lo_window_gap_mismatch in signoff/quadmix.toml now holds every seed at fast_cold to 0 ps or more.
