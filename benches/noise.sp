@@ -22,11 +22,13 @@ Vrf_p rf_source_p 0 dc 0 ac 0.5 sin(0 {rf_amp/2} {lo_freq+tone_offset})
 Vrf_n rf_source_n 0 dc 0 ac 0.5 180 sin(0 {-rf_amp/2} {lo_freq+tone_offset})
 
 * lone TIA for the baseband part
-* It has a bias of its own and sees the core's baseband source impedance.
-Xbias_alone vdd 0 en alone_gm_bias alone_bias alone_spare_bias bias
-Ralone_gm vdd alone_gm_bias 10k
-Ralone_spare vdd alone_spare_bias 10k
-Xtia_alone vdd 0 alone_in_p alone_in_n alone_out_p alone_out_n alone_bias tia
+* It has a bias and a supply of its own, so that its current is checked apart from the mixer's,
+* and sees the core's baseband source impedance.
+Vsupply_alone vdd_alone 0 {vdd}
+Xbias_alone vdd_alone 0 en alone_gm_bias alone_bias alone_spare_bias bias
+Ralone_gm vdd_alone alone_gm_bias 10k
+Ralone_spare vdd_alone alone_spare_bias 10k
+Xtia_alone vdd_alone 0 alone_in_p alone_in_n alone_out_p alone_out_n alone_bias tia
 Xsource_alone alone_in_p alone_in_n core_source
 Inorton alone_in_n alone_in_p dc 0 ac 1
 Cload_alone_p alone_out_p 0 2p
@@ -38,7 +40,7 @@ Cload_alone_n alone_out_n 0 2p
 * Gear here. The referral gain read 14.38 dB at tt against 14.40 dB with Gear.
 option method=trap trtol=20
 
-save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) i(vsupply)
+save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) i(vsupply) i(vsupply_alone) v(alone_out_p) v(alone_out_n)
 
 * measure the conversion gain at 300 kHz
 * A least-squares fit of DC and the 300 kHz tone over 0.3 of its period replaces whole-period
@@ -110,9 +112,18 @@ alterparam lo_held=1
 reset
 op
 let idle_ma = -i(vsupply) * 1e3
-print idle_ma
+let alone_ma = -i(vsupply_alone) * 1e3
+let alone_level_v = (v(alone_out_p) + v(alone_out_n)) / 2
+print idle_ma alone_ma alone_level_v
 if idle_ma < 5
   echo "error: the held supply current of $&idle_ma mA is below the design's, so the bias is dead"
+end
+
+* check the lone TIA
+* It sets the baseband part, so a dead op-amp or an output off its level voids the figure. The
+* floor and the level range are those of the TIA benches.
+if alone_ma < 2 | alone_level_v < 0.2 | alone_level_v > 0.5
+  echo "error: the lone TIA draws $&alone_ma mA at an output level of $&alone_level_v V, outside the design range"
 end
 
 * RF part at the LO frequency
