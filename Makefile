@@ -13,7 +13,7 @@ IMAGE_SIM := signoff sim $(CONFIG) iq_mismatch --corner tt --samples 20 -j 2 --o
 NOISE_SIM := signoff sim $(CONFIG) noise --corner tt -j 1 --out build/plots/noise
 BLOCKER_SIM := signoff sim $(CONFIG) model blocker --corner slow_cold -j 2 --out build/plots/blocker
 
-.PHONY: all packages test layout extracted pictures plots plot_response plot_image plot_noise plot_blocker mixer bench study crossed noise_injection signoff pending clean
+.PHONY: all packages test layout extracted pictures plots plot_response plot_image plot_noise plot_blocker mixer bench study blocker_study crossed noise_injection signoff pending clean
 
 all: test extracted mixer
 
@@ -84,6 +84,11 @@ bench: packages extracted
 # run a study bench by hand, as in make study BENCH=core_impedance CORNER=slow_cold
 study: packages extracted
 	signoff sim studies/by_hand.toml $(BENCH) --corner $(CORNER) --out build/studies/$(BENCH)
+
+# run the blocker side study at slow_cold and write its table into doc/
+# It runs 20 whole-mixer transients, six at a time by default.
+blocker_study: packages extracted
+	$(PYTHON) scripts/blocker_study.py --table doc/blocker_study.csv --run "make blocker_study at commit $$(git rev-parse --short HEAD)"
 
 # check the noise referral with tones injected at one switch and one degeneration half
 noise_injection:
