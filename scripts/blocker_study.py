@@ -30,7 +30,8 @@ VARIANTS = [
 ]
 BLOCKER_ALONE = [("blocker alone above", dict(ABOVE, rf_amp=0)), ("blocker alone below", dict(BELOW, rf_amp=0))]
 
-PRINTED = re.compile(r"^(\w+)\s+=\s+([-+0-9.eE]+)\s*$")
+# A print line ends on its number, and a measure line goes on with its from= and to= window.
+PRINTED = re.compile(r"^(\w+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s+from=.*)?\s*$")
 LEVELS = ["i_out_a", "i_out_b", "i_out_c", "q_out_a", "q_out_b", "q_out_c"]
 BLOCKER_FIGURES = ["core_blocker_ma", "rf_blocker_mv", "tia_blocker_mv"]
 
@@ -71,10 +72,14 @@ def settled_level(values, name):
     return math.hypot(i_c + (i_c - i_b) * rest, q_c + (q_c - q_b) * rest)
 
 
-def run_case(out, corner, parameters):
+def run_case(out, corner, parameters, reuse=False):
     """One signoff sim run of the study bench, and its printed values."""
     name = folder_name(parameters)
     target = out / name
+    logs = sorted(target.glob(f"spec/{BENCH}/*/run.log"))
+    if reuse and logs:
+        log(f"reading {name}")
+        return read_values(logs[0])
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--out", str(target)]
     for key, value in sorted(parameters.items()):
         command += ["--at", f"{key}={value:g}"]
@@ -94,7 +99,8 @@ def main():
     parser.add_argument("--corner", default="slow_cold")
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--table", type=Path, required=True)
-    parser.add_argument("--run", required=True, help="the command and commit that made the table")
+    parser.add_argument("--run", required=True, help="the command and commit that made the runs")
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in --out instead of running them again")
     arguments = parser.parse_args()
 
     # list every run
@@ -107,7 +113,7 @@ def main():
 
     # run them side by side
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {key: pool.submit(run_case, arguments.out, arguments.corner, parameters) for key, parameters in cases.items()}
+        futures = {key: pool.submit(run_case, arguments.out, arguments.corner, parameters, arguments.reuse) for key, parameters in cases.items()}
         values = {key: future.result() for key, future in futures.items()}
 
     # tabulate the gain change and the blocker levels

@@ -59,3 +59,10 @@ def test_a_garbled_log_gives_no_values(tmp_path):
 def test_a_missing_log_fails(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         blocker_study.read_values(tmp_path / "run.log")
+
+
+def test_measure_lines_are_read(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("i_out_a             =  2.975228e-02 from=  6.000000e-07 to=  8.000195e-07\n"
+                   "q_out_c             =  -2.846822e-03 from=  8.000000e-07 to=  1.000000e-06\n")
+    assert blocker_study.read_values(log) == {"i_out_a": 2.975228e-02, "q_out_c": -2.846822e-03}

@@ -131,3 +131,16 @@ Fix: every LO line runs between two grounded shield lines 0.8 um away, on both M
 | shielded lines, 8.8 um | 5da277e | 11.35 ps | 5.40 ps | 9.12 ps | 1.88 ps |
 
 Each row comes from `signoff sim signoff/quadmix.toml lo_windows --corner fast_cold --samples 20 -j 3` at its commit. Without mismatch the gaps at tt, slow_cold and slow_hot went from 10.75, 24.71 and 23.28 ps to 18.94, 34.61 and 33.71 ps, which shortens each window by 6 to 8 ps, under 3% of its 272 ps. `gain` at commit 5da277e read 13.71 dB at slow_cold and 13.62 dB at slow_hot, and `power` at tt 16.96 mW, against 13.64 dB, 13.74 dB and 17.00 mW in the clean-clone run of commit be86216. In `lo_windows` at tt the lighter LO lines save the four buffers 33 uA and the wider first stage adds 3.5 uA. lo_window_gap_mismatch in signoff/quadmix.toml now holds every seed at fast_cold to 0 ps or more.
+
+## The blocker loss depended on its side
+
+With the blocker 5 MHz above the LO, `blocker` read -1.50 dB at slow_cold, and with it 5 MHz below the LO -0.49 dB (`signoff sim signoff/quadmix.toml blocker --corner slow_cold` at commit 09245a3, on the shielded core). Both runs drove the same blocker current into the core and put the same blocker level on the TIA inputs (232 and 231 mV at the RF nodes, 10.6 mV at the TIA inputs), so the side was not set by how much blocker reached the core. In the first runs of the study deck, before the LO lines were shielded, the wanted tone with its phase stepped by 180 degrees moved both outputs by the same amount, and the blocker alone left less than 1 mV at the outputs against about 40 mV of wanted tone, so the loss is a change of gain and not an offset from the blocker.
+
+`make blocker_study` replaced one block at a time by a linear stand-in (doc/blocker_study.csv, whose transistor runs read -1.38 and -0.31 dB with Gear in the quiet run as well). A linear Gm kept the side dependence (-1.19 and +0.07 dB), and so did windows turning the other way (-1.61 and -0.40 dB). A linear op-amp whose TIA has the real one's input impedance at the blocker offset removed it (-0.85 and -0.68 dB). The TIA alone, driven by a DC wanted current and a 0.5 mA blocker in quadrature on I and Q, kept its gain within 0.15% (`tia_common_mode`), but its output common mode moved by 11.1 mV at twice the blocker offset and fell 19 mV. The class-AB output stage turns the blocker's swing into common-mode current at 10 MHz, where the op-amp's output common-mode impedance is 118 ohm per output and its common-mode loop has no gain left. That ripple reaches the TIA inputs through CF (10.8 mV) and moves every switch's overdrive, in opposite phase in the I and Q windows. Holding the output common mode from outside with 20 mS per output, as a far faster common-mode loop would, cut the difference between the sides from 1.07 dB to 0.23 dB in the study, and a linear op-amp with the real TIA's input impedance cut it to 0.17 dB. With the Gm and the op-amps both linear, the core alone lost 0.42 dB on either side.
+
+Fix attempted, three more times (attempts 4 to 6 of the blocker row):
+- Miller capacitors of 9.6 pF instead of 13.5 pF lowered the TIA's input impedance at 5 MHz from 17.6+6.6j to 13.1+5.1j ohm and the core's compression with it, but raised the common-mode ripple to 15.7 mV. It read -1.34 dB above and +0.02 dB below the LO, and cut the differential phase margin at fast_cold from 73.2 to 63.2 degrees.
+- A stronger common-mode loop (trim loads carrying half of the first stage's current, sense devices four times wider) peaked at 10 MHz and raised the ripple to 31.9 mV. It read -1.40 dB above and +0.92 dB below the LO, with 47.9 degrees of common-mode margin at fast_cold.
+- Miller capacitors of 6.7 pF read -1.35 dB above and +0.61 dB below the LO in the study deck, on the core before its LO lines were shielded, with 58.4 degrees of differential margin at slow_cold.
+
+None was kept. Each lowers the symmetric part of the loss but enlarges the part that flips sign with the side, and the row above the LO stays near -1.35 dB. On copies of the op-amp, `tia_common_mode` read 6.6 mV of ripple with twice the output stage's quiescent current, for 4.6 mA more supply current for the two TIAs, and 5.9 mV with a class-AB replica twice as strong, for 3.1 mA more, against 1.0 mW of power margin at tt. The row needs an output stage whose class-AB law makes no common-mode current, or a common-mode loop with its crossover well above 10 MHz, within the TIA's present current, and it stays in signoff/pending.
