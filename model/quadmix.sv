@@ -25,6 +25,8 @@ module quadmix #(
 
   // switch core
   real core_loss_re, core_loss_im;
+  real core_even, core_odd;
+  real core_offset_hz;
 
   // TIA
   real tia_gain_ohm;
@@ -33,6 +35,9 @@ module quadmix #(
 
   real drive_re, drive_im, drive_power, drive_scale;
   real current_re, current_im;
+  real current_power, current_turn, core_gain;
+  real previous_re = 0.0;
+  real previous_im = 0.0;
   real baseband_re, baseband_im;
   real decay;
   real tia_i = 0.0;
@@ -59,9 +64,16 @@ module quadmix #(
     current_im = gm_linear_re * drive_im + gm_linear_im * drive_re
                + drive_power * (gm_cubic_re * drive_im + gm_cubic_im * drive_re);
 
-    // switch core, sqrt(2)/pi with the measured loss
-    baseband_re = CONVERSION * (core_loss_re * current_re - core_loss_im * current_im);
-    baseband_im = CONVERSION * (core_loss_re * current_im + core_loss_im * current_re);
+    // switch core, sqrt(2)/pi x loss x (1 + e p + o q)
+    // p is the current's power and q that power weighted by the envelope's frequency over
+    // core_offset_hz, so a lone tone at +core_offset_hz gives q = p and one at -core_offset_hz q = -p.
+    current_power = current_re * current_re + current_im * current_im;
+    current_turn = (previous_re * current_im - previous_im * current_re) / (2.0 * PI * core_offset_hz * STEP_S);
+    previous_re = current_re;
+    previous_im = current_im;
+    core_gain = 1.0 + core_even * current_power + core_odd * current_turn;
+    baseband_re = CONVERSION * core_gain * (core_loss_re * current_re - core_loss_im * current_im);
+    baseband_im = CONVERSION * core_gain * (core_loss_re * current_im + core_loss_im * current_re);
 
     // TIA pole, exact for a drive held over one step
     decay = $exp(-2.0 * PI * tia_pole_hz * STEP_S);

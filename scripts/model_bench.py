@@ -18,11 +18,11 @@ LO_HZ = 920e6
 TONE_OFFSET_HZ = 300e3
 
 # transconductor two-tone runs
-# Available power of each tone. The lowest level gives the block's own intercept.
+# Available power of each tone. The lowest level gives the block's own intercept. The load stands
+# for the core's input impedance, which the small in-band level reads in the whole mixer.
 GM_LEVELS_DBM = (-25, -20, -15)
 GM_TONES_HZ = (915e6, 925e6)
 GM_PRODUCTS_HZ = (905e6, 935e6)
-GM_LOAD_OHM = 50
 GM_STEP_S = 20e-12
 GM_START_S = 100e-9
 
@@ -36,6 +36,16 @@ COMPARE_DBM = -40
 TONE_START_S = 0.3e-6
 TONE_STOP_S = 1.2e-6
 
+# whole-mixer blocker runs, at slow_cold only
+# The runs at the fit level set the core's blocker terms on each side, and those at the compare
+# level hold the model to the transistors.
+BLOCKER_CORNERS = ("slow_cold",)
+BLOCKER_OFFSET_HZ = 5e6
+BLOCKER_WANTED_DBM = -40
+BLOCKER_FIT_DBM = -15
+BLOCKER_COMPARE_DBM = -12
+SIDES = {"above": BLOCKER_OFFSET_HZ, "below": -BLOCKER_OFFSET_HZ}
+
 # TIA pole fit
 TIA_FIT_HIGHEST_HZ = 3e6
 
@@ -47,6 +57,10 @@ TWO_TONE_DBM = -30
 TWO_TONE_OFFSETS_HZ = (5.3e6, 10.3e6)
 PRODUCT_OFFSET_HZ = 2 * TWO_TONE_OFFSETS_HZ[0] - TWO_TONE_OFFSETS_HZ[1]
 LIMIT_SEARCH_V = (0.02, 5.0)
+BLOCKER_SETTLE_S = 2e-6
+BLOCKER_RECORD_S = 2e-6
+CORE_FIT_TOLERANCE_DB = 0.002
+CORE_FIT_STEPS = 8
 
 
 def log(message):
@@ -119,20 +133,27 @@ def simulate(deck, needed):
     return values
 
 
-def gm_runs(base, top):
-    """Two-tone records of the transconductor, one run for each level."""
+def core_stand_in(impedance):
+    """Resistance and series capacitance of one side's stand-in for the core at the LO frequency."""
+    if impedance.real <= 0 or impedance.imag >= 0:
+        raise MeasurementError(f"the core's input impedance of {impedance:.1f} ohm per side is not a resistance with a series capacitance")
+    return impedance.real, -1 / (2 * math.pi * LO_HZ * impedance.imag)
+
+
+def gm_runs(base, top, core_impedance):
+    """Two-tone records of the transconductor into the core's stand-in, one run for each level."""
+    load_r, load_c = core_stand_in(core_impedance)
     levels = []
     for dbm in GM_LEVELS_DBM:
         folder = base / f"gm_{-dbm}dbm"
-        deck = write_deck(folder, "gm_two_tone.sp", [], {"tone_amp": model_fit.emf_peak(dbm), "load_r": GM_LOAD_OHM}, top)
+        deck = write_deck(folder, "gm_two_tone.sp", [], {"tone_amp": model_fit.emf_peak(dbm), "load_r": load_r, "load_c": load_c}, top)
         simulate(deck, ["supply_ma"])
-        time, (rf_in, out_diff) = read_columns(folder / "two_tone.txt", 2, least=100)
+        time, (rf_in, out_current) = read_columns(folder / "two_tone.txt", 2, least=100)
         start = int(round(GM_START_S / GM_STEP_S))
         count = int(round(1 / math.gcd(*[int(f) for f in GM_TONES_HZ + GM_PRODUCTS_HZ]) / GM_STEP_S))
         if time.size < start + count:
             raise MeasurementError(f"{folder.name}: the record holds {time.size} samples, fewer than {start + count}")
-        # take the current that circulates through the core, into out_p and back from out_n
-        rf_in, out_current = rf_in[start:start + count], out_diff[start:start + count] / (2 * GM_LOAD_OHM)
+        rf_in, out_current = rf_in[start:start + count], out_current[start:start + count]
         low, high = model_fit.phasors(rf_in, GM_STEP_S, GM_TONES_HZ)
         outputs = model_fit.phasors(out_current, GM_STEP_S, GM_TONES_HZ + GM_PRODUCTS_HZ)
         levels.append((dbm, (low, high), outputs))
@@ -148,10 +169,50 @@ def tia_run(base, top):
 
 
 def level_run(base, top, name, source_amplitude):
+    """Block-input amplitude, settled output level and the core's input impedance per side."""
     folder = base / f"level_{name}"
     deck = write_deck(folder, "mixer_level.sp", ["rig.sp", "lo_running.sp"], {"rf_amp": source_amplitude}, top)
-    values = simulate(deck, ["rf_amp_v", "i_level", "q_level"])
-    return values["rf_amp_v"], complex(values["i_level"], values["q_level"])
+    areas = ["core_v_sine_area", "core_v_cosine_area", "core_i_sine_area", "core_i_cosine_area"]
+    values = simulate(deck, ["rf_amp_v", "i_level", "q_level"] + areas)
+    return values["rf_amp_v"], complex(values["i_level"], values["q_level"]), core_impedance(*[values[name] for name in areas])
+
+
+def core_impedance(voltage_sine, voltage_cosine, current_sine, current_cosine):
+    """Impedance per side from the differential voltage and current projected on the LO's sine and cosine."""
+    current = current_cosine - 1j * current_sine
+    if abs(current) == 0:
+        raise MeasurementError("the core's input current has no part at the LO frequency")
+    # halve the differential impedance for one side
+    return (voltage_cosine - 1j * voltage_sine) / current / 2
+
+
+def blocker_run(base, top, name, blocker_dbm, offset):
+    """Block-input wanted amplitude and settled gain of the wanted tone, with a blocker or without one."""
+    folder = base / f"blocker_{name}"
+    quiet = blocker_dbm is None
+    parameters = {
+        "rf_amp": model_fit.emf_peak(BLOCKER_WANTED_DBM),
+        "blocker_amp": 0.0 if quiet else model_fit.emf_peak(blocker_dbm),
+        "blocker_offset": offset,
+        "trapezoids": 1 if quiet else 0,
+    }
+    deck = write_deck(folder, "mixer_blocker.sp", ["rig.sp", "lo_running.sp"], parameters, top)
+    values = simulate(deck, ["rf_amp_v", "output_level"])
+    return values["rf_amp_v"], values["output_level"] / values["rf_amp_v"]
+
+
+def change_db(blocked, quiet):
+    """Gain change in dB of a blocked gain over its quiet gain."""
+    if blocked <= 0 or quiet <= 0:
+        raise MeasurementError(f"a gain of {min(blocked, quiet):g} is not positive")
+    return 20 * math.log10(blocked / quiet)
+
+
+def worst_error(model, transistors):
+    """Largest magnitude of the model's departure from the transistors over matched lists of figures."""
+    if not model or len(model) != len(transistors):
+        raise MeasurementError(f"{len(model)} model figures against {len(transistors)} transistor figures")
+    return max(abs(ours - theirs) for ours, theirs in zip(model, transistors))
 
 
 def tone_run(base, top):
@@ -199,6 +260,42 @@ class Model:
         return table[:, 0] + 1j * table[:, 1]
 
 
+def blocker_change(model, coefficients, wanted, blocker, offset):
+    """The model's gain change in dB of a wanted tone at the LO under a blocker at `offset`."""
+    records = [model.run(coefficients, tones, settle=BLOCKER_SETTLE_S, record=BLOCKER_RECORD_S)
+               for tones in ([(0.0, wanted)], [(0.0, wanted), (offset, blocker)])]
+    quiet, blocked = [abs(model_fit.envelope_amplitude(record, MODEL_STEP_S, 0.0)) for record in records]
+    return change_db(blocked, quiet)
+
+
+def fit_core(model, coefficients, wanted, blocker, targets):
+    """The core's even and odd blocker terms that give the transistors' gain changes above and below.
+
+    Newton steps on both terms together, from finite differences of the model itself. The terms are
+    scaled by the blocker's current, so that a unit term costs the order of a decibel.
+    """
+    scale = 1 / abs(complex(coefficients["gm_linear_re"], coefficients["gm_linear_im"]) * blocker) ** 2
+    target = np.array([targets["above"], targets["below"]])
+
+    def changes(terms):
+        trial = dict(coefficients, core_even=terms[0] * scale, core_odd=terms[1] * scale)
+        return np.array([blocker_change(model, trial, wanted, blocker, SIDES[side]) for side in ("above", "below")])
+
+    terms = np.zeros(2)
+    for step in range(CORE_FIT_STEPS):
+        reached = changes(terms)
+        miss = reached - target
+        log(f"core fit step {step}: above {reached[0]:.3f} dB, below {reached[1]:.3f} dB, against {target[0]:.3f} and {target[1]:.3f} dB")
+        if np.max(np.abs(miss)) < CORE_FIT_TOLERANCE_DB:
+            return terms[0] * scale, terms[1] * scale
+        delta = 0.01
+        slopes = np.column_stack([(changes(terms + delta * unit) - reached) / delta for unit in np.eye(2)])
+        if abs(np.linalg.det(slopes)) < 1e-9:
+            raise MeasurementError("the core's blocker terms do not move the model's gain change")
+        terms = terms - np.linalg.solve(slopes, miss)
+    raise MeasurementError(f"the core's blocker terms missed the transistors by {np.max(np.abs(miss)):.3f} dB after {CORE_FIT_STEPS} steps")
+
+
 def fit_limit(model, coefficients, amplitude, target):
     """The TIA output limit at which the model's settled in-band output matches `target` at `amplitude`."""
 
@@ -229,33 +326,45 @@ def main():
     log(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, runs in {base}")
 
     # run the blocks and the whole mixer
-    # The tone run and the small level run side by side, and the large level follows the small one.
-    # The block runs share a fourth worker.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+    # Every run has a worker of its own unless MODEL_BENCH_WORKERS caps them. The long Gear runs
+    # with a blocker go first. The large level and the block runs wait for the small level, which
+    # gives the one its drive and the other the core's input impedance.
+    blocker_runs = os.environ.get("SIGNOFF_CORNER") in BLOCKER_CORNERS
+    jobs = {}
+    if blocker_runs:
+        for level, dbm in (("fit", BLOCKER_FIT_DBM), ("compare", BLOCKER_COMPARE_DBM)):
+            for side, offset in SIDES.items():
+                jobs[f"{level}_{side}"] = (blocker_run, base, top, f"{-dbm}dbm_{side}", dbm, offset)
+        jobs["quiet"] = (blocker_run, base, top, "quiet", None, BLOCKER_OFFSET_HZ)
+    workers = int(os.environ.get("MODEL_BENCH_WORKERS", "0")) or len(jobs) + 4
+    log(f"{len(jobs) + 4} runs on {workers} workers")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(*job) for name, job in jobs.items()}
         small = pool.submit(level_run, base, top, "small", model_fit.emf_peak(SMALL_DBM))
 
         def large_level():
-            small_amplitude, small_level = small.result()
+            small_amplitude, small_level, _ = small.result()
             return level_run(base, top, "large", model_fit.emf_peak(SMALL_DBM) * LARGE_OUTPUT_V / abs(small_level))
 
         large = pool.submit(large_level)
         compare = pool.submit(tone_run, base, top)
 
         def blocks():
-            return gm_runs(base, top), tia_run(base, top)
+            return gm_runs(base, top, small.result()[2]), tia_run(base, top)
 
         block = pool.submit(blocks)
         failures = []
-        for job in (small, large, compare, block):
+        for job in list(futures.values()) + [small, large, compare, block]:
             try:
                 job.result()
             except (MeasurementError, OSError) as error:
                 failures.append(str(error))
         if failures:
             raise MeasurementError("; ".join(failures))
-    (small_amplitude, small_level), (large_amplitude, large_level) = small.result(), large.result()
+    (small_amplitude, small_level, core_input), (large_amplitude, large_level, _) = small.result(), large.result()
     compare_amplitude, transistor_gain = compare.result()
     gm_levels, (tia_gain, tia_pole, tia_fit_error) = block.result()
+    log(f"core input impedance {core_input.real:.1f}{core_input.imag:+.1f}j ohm per side")
 
     # fit the transconductor
     gm_linear, gm_cubic = model_fit.fit_cubic([(inputs, outputs) for _, inputs, outputs in gm_levels])
@@ -277,17 +386,31 @@ def main():
         "gm_cubic_re": gm_cubic.real, "gm_cubic_im": gm_cubic.imag,
         "gm_limit_v": gm_limit,
         "core_loss_re": core_loss.real, "core_loss_im": core_loss.imag,
+        "core_even": 0.0, "core_odd": 0.0, "core_offset_hz": BLOCKER_OFFSET_HZ,
         "tia_gain_ohm": tia_gain, "tia_pole_hz": tia_pole,
+        "tia_limit_v": LIMIT_SEARCH_V[1],
     }
-
-    # fit the TIA output limit to the large in-band level
     model = Model(folder)
-    coefficients["tia_limit_v"] = fit_limit(model, coefficients, large_amplitude, large_level)
-    log(f"core loss {20 * math.log10(abs(core_loss)):.3f} dB, TIA {tia_gain:.1f} ohm to {tia_pole / 1e6:.3f} MHz, limit {coefficients['tia_limit_v']:.4f} V")
+    divider = compare_amplitude / model_fit.emf_peak(COMPARE_DBM)
+
+    # fit the core's blocker terms and the TIA output limit
+    # Each fit holds the other's last value, and a second pass settles both. Without the blocker
+    # runs the core's conversion stays constant.
+    if blocker_runs:
+        quiet_amplitude, quiet_gain = futures["quiet"].result()
+        wanted = quiet_amplitude
+        blocker = model_fit.emf_peak(BLOCKER_FIT_DBM) * divider
+        fit_targets = {side: change_db(futures[f"fit_{side}"].result()[1], quiet_gain) for side in SIDES}
+    for _ in range(2 if blocker_runs else 1):
+        if blocker_runs:
+            coefficients["core_even"], coefficients["core_odd"] = fit_core(model, coefficients, wanted, blocker, fit_targets)
+        coefficients["tia_limit_v"] = fit_limit(model, coefficients, large_amplitude, large_level)
+    log(f"core loss {20 * math.log10(abs(core_loss)):.3f} dB, terms {coefficients['core_even']:.4g} and {coefficients['core_odd']:.4g} per A^2, "
+        f"TIA {tia_gain:.1f} ohm to {tia_pole / 1e6:.3f} MHz, limit {coefficients['tia_limit_v']:.4f} V")
 
     # keep the coefficients for longer records on the model
     lines = [f"{name} {value:.9e}" for name, value in coefficients.items()]
-    lines.append(f"input_divider {compare_amplitude / model_fit.emf_peak(COMPARE_DBM):.9e}")
+    lines.append(f"input_divider {divider:.9e}")
     (folder / "coefficients.txt").write_text("\n".join(lines) + "\n")
 
     # hold the model's gain to the transistors
@@ -300,7 +423,18 @@ def main():
     product = abs(model_fit.envelope_amplitude(pair, MODEL_STEP_S, PRODUCT_OFFSET_HZ))
     iip3 = model_fit.intercept_dbm(TWO_TONE_DBM, drive, model_gain, product)
 
+    # hold the model's blocker loss to the transistors at the compare level
+    if blocker_runs:
+        blocker = model_fit.emf_peak(BLOCKER_COMPARE_DBM) * divider
+        blocker_figures = {}
+        for side, offset in SIDES.items():
+            blocker_figures[side] = (blocker_change(model, coefficients, wanted, blocker, offset),
+                                     change_db(futures[f"compare_{side}"].result()[1], quiet_gain))
+            log(f"blocker {side} the LO at {BLOCKER_COMPARE_DBM} dBm: model {blocker_figures[side][0]:.3f} dB, transistors {blocker_figures[side][1]:.3f} dB")
+
     # print figures
+    print(f"core_input_re_ohm = {core_input.real:.3f}")
+    print(f"core_input_im_ohm = {core_input.imag:.3f}")
     print(f"gm_g1_ms = {abs(gm_linear) * 1e3:.4f}")
     print(f"gm_iip3_dbm = {gm_iip3:.3f}")
     print(f"gm_fit_iip3_dbm = {fit_iip3:.3f}")
@@ -309,6 +443,8 @@ def main():
     print(f"tia_pole_mhz = {tia_pole / 1e6:.4f}")
     print(f"tia_fit_error_db = {tia_fit_error:.4f}")
     print(f"core_loss_db = {20 * math.log10(abs(core_loss)):.4f}")
+    print(f"core_even_per_ma2 = {coefficients['core_even'] * 1e-6:.6g}")
+    print(f"core_odd_per_ma2 = {coefficients['core_odd'] * 1e-6:.6g}")
     print(f"tia_limit_v = {coefficients['tia_limit_v']:.4f}")
     print(f"large_level_dbm = {model_fit.available_dbm(large_amplitude / (small_amplitude / model_fit.emf_peak(SMALL_DBM))):.3f}")
     print(f"inband_compression_db = {20 * math.log10(abs(large_level) / large_amplitude / abs(small_gain)):.4f}")
@@ -316,6 +452,14 @@ def main():
     print(f"model_gain_db = {20 * math.log10(model_gain):.4f}")
     print(f"gain_error_db = {abs(20 * math.log10(model_gain / transistor_gain)):.4f}")
     print(f"iip3_dbm = {iip3:.3f}")
+    if blocker_runs:
+        for side in SIDES:
+            print(f"transistor_fit_{side}_db = {fit_targets[side]:.4f}")
+        for side, (ours, theirs) in blocker_figures.items():
+            print(f"model_blocker_{side}_db = {ours:.4f}")
+            print(f"transistor_blocker_{side}_db = {theirs:.4f}")
+            print(f"blocker_error_{side}_db = {abs(ours - theirs):.4f}")
+        print(f"blocker_error_db = {worst_error(*zip(*blocker_figures.values())):.4f}")
 
 
 if __name__ == "__main__":

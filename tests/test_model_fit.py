@@ -165,3 +165,73 @@ def test_coefficients_missing_or_garbled_fail(tmp_path):
     (tmp_path / "coefficients.txt").write_text("gm_linear_re 7e-3\n")
     with pytest.raises(MeasurementError, match="holds no gm_linear_im"):
         model_sweep.read_coefficients(tmp_path / "coefficients.txt")
+
+
+def test_core_impedance_from_projections():
+    # v(t) = 2 Re(Z I exp(jwt)) across both sides for a circulating current of I = 1 mA peak
+    print("reading the core's input impedance")
+    side, current = complex(86, -14), 1e-3
+    voltage = 2 * side * current
+    # projections on sin and cos over whole periods, up to a common scale
+    areas = (-voltage.imag, voltage.real, 0.0, current)
+    assert model_bench.core_impedance(*areas) == pytest.approx(side)
+    # a current read with the wrong sign gives a negative resistance
+    assert model_bench.core_impedance(areas[0], areas[1], 0.0, -current).real == pytest.approx(-86)
+
+
+def test_core_stand_in():
+    resistance, capacitance = model_bench.core_stand_in(complex(86, -14))
+    assert resistance == pytest.approx(86)
+    assert 1 / (2 * math.pi * 920e6 * capacitance) == pytest.approx(14)
+    for impedance in (complex(86, 14), complex(-86, -14)):
+        with pytest.raises(MeasurementError, match="not a resistance with a series capacitance"):
+            model_bench.core_stand_in(impedance)
+
+
+def test_gain_change_sign_and_size():
+    assert model_bench.change_db(0.5, 1.0) == pytest.approx(-6.0206, abs=1e-4)
+    assert model_bench.change_db(1.0, 0.5) == pytest.approx(6.0206, abs=1e-4)
+    with pytest.raises(MeasurementError):
+        model_bench.change_db(0.0, 1.0)
+
+
+def test_worst_error_in_both_orders():
+    assert model_bench.worst_error((-1.2, -0.3), (-1.4, -0.35)) == pytest.approx(0.2)
+    assert model_bench.worst_error((-0.3, -1.2), (-0.35, -1.4)) == pytest.approx(0.2)
+    assert model_bench.worst_error((-1.0, -0.1), (-1.05, 0.4)) == pytest.approx(0.5)
+    with pytest.raises(MeasurementError):
+        model_bench.worst_error((), ())
+    with pytest.raises(MeasurementError):
+        model_bench.worst_error((-1.0,), (-1.0, -0.2))
+
+
+COEFFICIENTS = {
+    "gm_linear_re": 6.0e-3, "gm_linear_im": -0.5e-3, "gm_cubic_re": -3e-3, "gm_cubic_im": 2e-4, "gm_limit_v": 1.0,
+    "core_loss_re": 0.85, "core_loss_im": 0.05, "core_even": 0.0, "core_odd": 0.0, "core_offset_hz": 5e6,
+    "tia_gain_ohm": 1950, "tia_pole_hz": 1.05e6, "tia_limit_v": 5.0,
+}
+
+
+def test_model_core_terms_act_by_side(tmp_path):
+    print("running the model with a blocker on each side")
+    model = model_bench.Model(tmp_path)
+    wanted, blocker = model_fit.emf_peak(-40), model_fit.emf_peak(-15)
+    plain = {side: model_bench.blocker_change(model, COEFFICIENTS, wanted, blocker, offset) for side, offset in model_bench.SIDES.items()}
+    assert plain["above"] == pytest.approx(plain["below"], abs=1e-3)
+    # an odd term costs gain above the LO and gives it back below
+    odd = dict(COEFFICIENTS, core_odd=-0.02 / abs(6e-3 * blocker) ** 2)
+    sided = {side: model_bench.blocker_change(model, odd, wanted, blocker, offset) for side, offset in model_bench.SIDES.items()}
+    assert sided["above"] < plain["above"] - 0.1
+    assert sided["below"] > plain["below"] + 0.1
+
+
+def test_core_fit_recovers_known_terms(tmp_path):
+    print("fitting the core's blocker terms to a model with known ones")
+    model = model_bench.Model(tmp_path)
+    wanted, blocker = model_fit.emf_peak(-40), model_fit.emf_peak(-15)
+    scale = 1 / abs(6e-3 * blocker) ** 2
+    known = dict(COEFFICIENTS, core_even=-0.03 * scale, core_odd=-0.02 * scale)
+    targets = {side: model_bench.blocker_change(model, known, wanted, blocker, offset) for side, offset in model_bench.SIDES.items()}
+    even, odd = model_bench.fit_core(model, COEFFICIENTS, wanted, blocker, targets)
+    assert even == pytest.approx(known["core_even"], rel=0.02)
+    assert odd == pytest.approx(known["core_odd"], rel=0.02)

@@ -19,16 +19,18 @@ Vhigh_n high_n 0 sin(0 {-tone_amp/2} {tone_high})
 Rsource_p rf_source_p rf_p 50
 Rsource_n rf_source_n rf_n 50
 
-* transconductor into the core's RF input
-* A closed path of the drawn core into the TIA's virtual ground reads 28 to 67 ohm over the corners,
-* and 50 ohm per side stands for it.
+* transconductor into a stand-in of the core
+* Each side sees the core's input impedance at the LO frequency, read from the whole mixer at the
+* same corner, as a resistor in series with a capacitor.
 Xdut vdd 0 rf_p rf_n out_p out_n gm_bias gm
-Rload_p out_p 0 {load_r}
-Rload_n out_n 0 {load_r}
+Rload_p out_p load_p {load_r}
+Rload_n out_n load_n {load_r}
+Cload_p load_p 0 {load_c}
+Cload_n load_n 0 {load_c}
 
 .control
 set num_threads=1
-save v(rf_p) v(rf_n) v(out_p) v(out_n) i(vsupply)
+save v(rf_p) v(rf_n) @rload_p[i] @rload_n[i] i(vsupply)
 tran 20p 300n 0 20p
 
 * check the stop time
@@ -46,10 +48,10 @@ if supply_ma < 3
 end
 print supply_ma
 
-* write the input and output voltages on an even grid
+* write the input voltage and the load current on an even grid
 let rf_in = v(rf_p) - v(rf_n)
-let out_diff = v(out_p) - v(out_n)
-linearize rf_in out_diff
-wrdata two_tone.txt rf_in out_diff
+let out_current = (@rload_p[i] - @rload_n[i]) / 2
+linearize rf_in out_current
+wrdata two_tone.txt rf_in out_current
 rusage time
 .endc

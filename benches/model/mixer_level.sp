@@ -20,6 +20,7 @@ print core_wiring_ff
 option method=trap trtol=20
 
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) i(vsupply)
+save v(xdut.core_rf_p) v(xdut.core_rf_n) @r.xdut.xgm.xccp.r1[i] @r.xdut.xgm.xccn.r1[i]
 tran 50p 0.7u
 
 * check the stop time
@@ -68,6 +69,21 @@ let rf_cosine = rf_in * cos(2*pi*lo_freq*time)
 meas tran rf_sine_area integ rf_sine from=0.3u to=0.7u
 meas tran rf_cosine_area integ rf_cosine from=0.3u to=0.7u
 let rf_amp_v = 2 * sqrt(rf_sine_area^2 + rf_cosine_area^2) / 0.4u
+
+* core input impedance at the LO frequency
+* The Gm's current enters the core through the output coupling capacitors, whose series
+* resistor carries it from the Gm's drain to the core's RF pin.
+let core_v = v(xdut.core_rf_p) - v(xdut.core_rf_n)
+let core_i = @r.xdut.xgm.xccp.r1[i] - @r.xdut.xgm.xccn.r1[i]
+let core_v_sine = core_v * sin(2*pi*lo_freq*time)
+let core_v_cosine = core_v * cos(2*pi*lo_freq*time)
+let core_i_sine = core_i * sin(2*pi*lo_freq*time)
+let core_i_cosine = core_i * cos(2*pi*lo_freq*time)
+meas tran core_v_sine_area integ core_v_sine from=0.3u to=0.7u
+meas tran core_v_cosine_area integ core_v_cosine from=0.3u to=0.7u
+meas tran core_i_sine_area integ core_i_sine from=0.3u to=0.7u
+meas tran core_i_cosine_area integ core_i_cosine from=0.3u to=0.7u
+print core_v_sine_area core_v_cosine_area core_i_sine_area core_i_cosine_area
 
 * supply current
 meas tran supply_avg avg i(vsupply) from=0.1u to=0.2u
