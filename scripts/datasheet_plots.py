@@ -112,20 +112,6 @@ def read_noise(path):
     return frequency, dict(zip(names, columns)), int(near[0])
 
 
-def read_value(path, row, where):
-    """The value of one row at one corner from a spec/values.csv."""
-    found = [line for _, line in read_table(path) if line[0] == row and line[1] == where]
-    if len(found) != 1:
-        raise MeasurementError(f"{path} holds {len(found)} values of {row} at {where}, not one")
-    try:
-        value = float(found[0][2])
-    except ValueError:
-        raise MeasurementError(f"{path}: {found[0][2]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{path}: the value of {row} at {where} is not finite")
-    return value
-
-
 def read_sweep(path, sweep):
     """Levels and values of one sweep of a model_sweep.py table."""
     path = Path(path)
@@ -282,18 +268,41 @@ def plot_noise(arguments):
     save(figure, arguments.output, arguments.target, arguments.command)
 
 
+def read_levels(path):
+    """Blocker levels in dBm and gain changes in dB from a blocker_levels run, four levels or more."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    levels, changes = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        try:
+            level, change = (float(word) for word in words)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a level and a change: {line[:60]!r}") from None
+        if not (math.isfinite(level) and math.isfinite(change)):
+            raise MeasurementError(f"{path}:{number}: a value is not finite")
+        levels.append(level)
+        changes.append(change)
+    if len(levels) < 3:
+        raise MeasurementError(f"{path} holds {len(levels)} levels, fewer than 3")
+    return np.array(levels), np.array(changes)
+
+
 def plot_blocker(arguments):
-    path = Path(arguments.run) / "spec" / "values.csv"
+    path = Path(arguments.run) / "spec" / "blocker_levels" / "slow_cold" / "blocker_levels.txt"
     progress(f"reading {arguments.sweep} and {path}")
-    levels, changes = read_sweep(arguments.sweep, "blocker")
-    transistors = read_value(path, "blocker_desense", "slow_cold")
+    levels, changes = read_sweep(arguments.sweep, "blocker_above")
+    below_levels, below_changes = read_sweep(arguments.sweep, "blocker_below")
+    transistor_levels, transistor_changes = read_levels(path)
     least = limit("blocker_desense", "min")
     progress(f"drawing {arguments.output}")
     figure, axes = new_figure("Wanted-tone gain change against blocker level at slow_cold")
 
-    # model sweep, transistor point and limit
+    # model sweeps, transistor points and limit
     axes.plot(levels, changes, "o-", markersize=3, linewidth=1.4, label="model, blocker 5 MHz above the LO")
-    axes.plot(-12, transistors, "s", color="tab:red", markersize=7, label=f"transistors, extracted core, {transistors:.2f} dB")
+    axes.plot(below_levels, below_changes, "--", linewidth=1.1, color="tab:green", label="model, blocker 5 MHz below the LO")
+    axes.plot(transistor_levels, transistor_changes, "s", color="tab:red", markersize=6, label="transistors, extracted core, above the LO")
     axes.axhline(least, color="black", linestyle="--", linewidth=1, label=f"limit {least:g} dB at -12 dBm")
     axes.axvline(-12, color="0.5", linestyle=":", linewidth=0.9)
     axes.set_xlabel("blocker available power (dBm)")
@@ -301,8 +310,9 @@ def plot_blocker(arguments):
     axes.legend(fontsize=8, loc="lower left")
 
     # print figures
-    print(f"model_change_12dbm = {float(np.interp(-12, levels, changes)):.4f}")
-    print(f"transistor_change_12dbm = {transistors:.4f}")
+    for level, change in zip(transistor_levels, transistor_changes):
+        print(f"model_change_{-level:g}dbm = {float(np.interp(level, levels, changes)):.4f}")
+        print(f"transistor_change_{-level:g}dbm = {change:.4f}")
     save(figure, arguments.output, arguments.target, arguments.command)
 
 
@@ -314,7 +324,7 @@ def main(argv=None):
     image = commands.add_parser("image", help="image rejection of each mismatch sample")
     image.add_argument("--samples", type=int, default=20, help="mismatch samples in the run")
     commands.add_parser("noise", help="input-referred noise against offset")
-    blocker = commands.add_parser("blocker", help="gain change against blocker level on the model, with the transistor point")
+    blocker = commands.add_parser("blocker", help="gain change against blocker level on the model, with the transistor points")
     blocker.add_argument("--sweep", required=True, help="the table that scripts/model_sweep.py wrote")
     for one in commands.choices.values():
         one.add_argument("run", help="the --out folder of the signoff sim run")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from datasheet_plots import NOISE_SWEEP, RESPONSE_SWEEP, band_edge, read_noise, read_response, read_samples, read_sweep, read_value
+from datasheet_plots import NOISE_SWEEP, RESPONSE_SWEEP, band_edge, read_noise, read_response, read_levels, read_samples, read_sweep
 from helpers import write_pairs
 from measure import MeasurementError
 
@@ -171,12 +171,26 @@ def test_sweep_too_short(tmp_path):
         read_sweep(tmp_path / "sweep.csv", "blocker")
 
 
-def test_value_reads_back(tmp_path):
-    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nblocker_desense,slow_cold,-1.44,dB,layout\n")
-    assert read_value(tmp_path / "values.csv", "blocker_desense", "slow_cold") == pytest.approx(-1.44)
+def test_levels_read_back(tmp_path):
+    print("datasheet_plots: transistor blocker levels")
+    (tmp_path / "levels.txt").write_text("-18 -0.3712\n-15 -0.7400\n-12 -1.4400\n-9 -2.9000\n")
+    levels, changes = read_levels(tmp_path / "levels.txt")
+    assert list(levels) == [-18, -15, -12, -9]
+    assert changes[2] == pytest.approx(-1.44)
 
 
-def test_value_absent_fails(tmp_path):
-    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nblocker_desense,tt,-1.44,dB,layout\n")
-    with pytest.raises(MeasurementError, match="0 values of blocker_desense at slow_cold"):
-        read_value(tmp_path / "values.csv", "blocker_desense", "slow_cold")
+def test_levels_missing(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        read_levels(tmp_path / "levels.txt")
+
+
+def test_levels_garbled(tmp_path):
+    (tmp_path / "levels.txt").write_text("-18 -0.37\n-15 oops\n-12 -1.44\n")
+    with pytest.raises(MeasurementError, match="not a level and a change"):
+        read_levels(tmp_path / "levels.txt")
+
+
+def test_levels_too_few(tmp_path):
+    (tmp_path / "levels.txt").write_text("-15 -0.74\n-12 -1.44\n")
+    with pytest.raises(MeasurementError, match="fewer than 3"):
+        read_levels(tmp_path / "levels.txt")
