@@ -11,9 +11,14 @@ PLOT := $(PYTHON) scripts/datasheet_plots.py
 RESPONSE_SIM := signoff sim $(CONFIG) tia_ac --corner tt,slow_cold,fast_cold -j 2 --out build/plots/tia_ac
 IMAGE_SIM := signoff sim $(CONFIG) iq_mismatch --corner tt --samples 20 -j 2 --out build/plots/iq_mismatch
 NOISE_SIM := signoff sim $(CONFIG) noise --corner tt -j 1 --out build/plots/noise
-BLOCKER_SIM := signoff sim $(CONFIG) model blocker --corner slow_cold -j 2 --out build/plots/blocker
+BLOCKER_MODEL_SIM := signoff sim $(CONFIG) model --corner slow_cold --out build/plots/blocker_model
+BLOCKER_LEVELS_SIM := signoff sim studies/by_hand.toml blocker_levels --corner slow_cold --out build/plots/blocker_levels
+TWO_TONE_SIM := signoff sim studies/by_hand.toml two_tone --corner tt,slow_cold -j 1 --out build/two_tone/transistors
+TWO_TONE_MODEL_SIM := signoff sim $(CONFIG) model --corner tt,slow_cold --out build/two_tone/model
+# Each run's simulations share this many workers, so a target uses this many cores at most.
+WORKERS ?= 3
 
-.PHONY: all packages test layout extracted pictures plots plot_response plot_image plot_noise plot_blocker mixer bench study crossed noise_injection signoff pending clean
+.PHONY: all packages test layout extracted pictures plots plot_response plot_image plot_noise plot_blocker two_tone mixer bench study crossed noise_injection signoff pending clean
 
 all: test extracted mixer
 
@@ -64,14 +69,22 @@ plot_noise: packages extracted
 	$(NOISE_SIM)
 	$(PLOT) noise build/plots/noise doc/plots/noise.png --target $@ --command "$(NOISE_SIM)"
 
-# gain change against blocker level on the model at slow_cold, with the blocker bench's point
+# gain change against blocker level on the model at slow_cold, with transistor runs at four levels
 # The sweep also records the model's two-tone intercept against tone level in doc/model_sweep.csv.
-# signoff sim exits non-zero when a row misses, as the blocker row does, so make goes on past it.
-# The plot script then refuses a figure that the run did not print.
+# signoff sim exits non-zero when a row misses, so make goes on past the model bench, and the
+# sweep then refuses coefficients that the run did not write.
 plot_blocker: packages extracted
-	-$(BLOCKER_SIM)
-	$(PYTHON) scripts/model_sweep.py build/plots/blocker/spec/model/slow_cold/coefficients.txt --output doc/model_sweep.csv --run "make plot_blocker at commit $$(git rev-parse --short HEAD)"
-	$(PLOT) blocker build/plots/blocker doc/plots/blocker_desense.png --sweep doc/model_sweep.csv --target $@ --command "$(BLOCKER_SIM)"
+	-MODEL_BENCH_WORKERS=$(WORKERS) $(BLOCKER_MODEL_SIM)
+	MODEL_BENCH_WORKERS=$(WORKERS) $(BLOCKER_LEVELS_SIM)
+	$(PYTHON) scripts/model_sweep.py build/plots/blocker_model/spec/model/slow_cold/coefficients.txt --output doc/model_sweep.csv --run "make plot_blocker at commit $$(git rev-parse --short HEAD)"
+	$(PLOT) blocker build/plots/blocker_levels doc/plots/blocker_desense.png --sweep doc/model_sweep.csv --target $@ --command "$(BLOCKER_LEVELS_SIM)"
+
+# transistor two-tone IIP3 at tt and slow_cold against the model's, into doc/two_tone.csv
+# Each corner's two-tone record takes two cores, so the model bench runs after it.
+two_tone: packages extracted
+	$(TWO_TONE_SIM)
+	-MODEL_BENCH_WORKERS=$(WORKERS) $(TWO_TONE_MODEL_SIM)
+	$(PYTHON) scripts/two_tone_table.py build/two_tone/transistors build/two_tone/model --corners tt,slow_cold --output doc/two_tone.csv --run "make two_tone at commit $$(git rev-parse --short HEAD)"
 
 # run the whole mixer at one corner and print its figures
 mixer: packages extracted

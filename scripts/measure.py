@@ -203,3 +203,43 @@ def settle_time(time, signal, edge, end, tolerance):
     if outside[-1] == times.size - 1:
         return end - edge
     return float(times[outside[-1] + 1] - edge)
+
+
+def tones_fit(time, signal, frequencies, settling=(30e-9, 1e-6)):
+    """Least-squares fit of a sum of complex tones and one settling tail to a complex record.
+
+    The record holds sum(c_k exp(j w_k t)) + e exp(-(t - t0) / tau), with every frequency given and
+    tau searched within `settling`. Returns the complex amplitudes c_k in the order of `frequencies`.
+    The record need not hold whole periods, but it must be long enough to part the closest pair.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=complex)
+    if time.size != signal.size or time.size < 4 * len(frequencies):
+        raise MeasurementError(f"the record holds {time.size} samples for {len(frequencies)} tones")
+    frequencies = np.asarray(frequencies, dtype=float)
+    gaps = np.diff(np.sort(frequencies))
+    span = time[-1] - time[0]
+    if np.any(gaps * span < 0.9):
+        raise MeasurementError(f"the record of {span:g} s is too short to part tones {gaps.min():g} Hz apart")
+    turns = np.exp(2j * np.pi * np.outer(time, frequencies))
+
+    def solve(tau):
+        basis = np.column_stack([turns, np.exp(-(time - time[0]) / tau)])
+        solution, _, rank, _ = np.linalg.lstsq(basis, signal, rcond=None)
+        if rank < basis.shape[1]:
+            raise MeasurementError("the tone fit is singular over this record")
+        return solution, float(np.sum(np.abs(signal - basis @ solution) ** 2))
+
+    # search the time constant on a logarithmic grid, then by golden sections
+    grid = np.geomspace(settling[0], settling[1], 41)
+    errors = [solve(tau)[1] for tau in grid]
+    best = int(np.argmin(errors))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(30):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if solve(left)[1] < solve(right)[1]:
+            high = right
+        else:
+            low = left
+    return solve((low + high) / 2)[0][:-1]
