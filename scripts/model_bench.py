@@ -182,8 +182,9 @@ def core_impedance(voltage_sine, voltage_cosine, current_sine, current_cosine):
     current = current_cosine - 1j * current_sine
     if abs(current) == 0:
         raise MeasurementError("the core's input current has no part at the LO frequency")
-    # halve the differential impedance for one side
-    return (voltage_cosine - 1j * voltage_sine) / current / 2
+    # The current difference is twice the circulating current, as the voltage difference is twice
+    # one side's, so their ratio is one side's impedance.
+    return (voltage_cosine - 1j * voltage_sine) / current
 
 
 def blocker_run(base, top, name, blocker_dbm, offset):
@@ -397,13 +398,12 @@ def main():
     # Each fit holds the other's last value, and a second pass settles both. Without the blocker
     # runs the core's conversion stays constant.
     if blocker_runs:
-        quiet_amplitude, quiet_gain = futures["quiet"].result()
-        wanted = quiet_amplitude
+        wanted_amplitude, quiet_gain = futures["quiet"].result()
         blocker = model_fit.emf_peak(BLOCKER_FIT_DBM) * divider
         fit_targets = {side: change_db(futures[f"fit_{side}"].result()[1], quiet_gain) for side in SIDES}
     for _ in range(2 if blocker_runs else 1):
         if blocker_runs:
-            coefficients["core_even"], coefficients["core_odd"] = fit_core(model, coefficients, wanted, blocker, fit_targets)
+            coefficients["core_even"], coefficients["core_odd"] = fit_core(model, coefficients, wanted_amplitude, blocker, fit_targets)
         coefficients["tia_limit_v"] = fit_limit(model, coefficients, large_amplitude, large_level)
     log(f"core loss {20 * math.log10(abs(core_loss)):.3f} dB, terms {coefficients['core_even']:.4g} and {coefficients['core_odd']:.4g} per A^2, "
         f"TIA {tia_gain:.1f} ohm to {tia_pole / 1e6:.3f} MHz, limit {coefficients['tia_limit_v']:.4f} V")
@@ -428,7 +428,7 @@ def main():
         blocker = model_fit.emf_peak(BLOCKER_COMPARE_DBM) * divider
         blocker_figures = {}
         for side, offset in SIDES.items():
-            blocker_figures[side] = (blocker_change(model, coefficients, wanted, blocker, offset),
+            blocker_figures[side] = (blocker_change(model, coefficients, wanted_amplitude, blocker, offset),
                                      change_db(futures[f"compare_{side}"].result()[1], quiet_gain))
             log(f"blocker {side} the LO at {BLOCKER_COMPARE_DBM} dBm: model {blocker_figures[side][0]:.3f} dB, transistors {blocker_figures[side][1]:.3f} dB")
 

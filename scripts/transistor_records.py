@@ -52,6 +52,11 @@ def read_two_tone(time, signal):
     return tones, amplitudes[PRODUCT_OFFSET_HZ], floor
 
 
+def workers(runs):
+    """One worker a run, or fewer where MODEL_BENCH_WORKERS caps them."""
+    return min(runs, int(os.environ.get("MODEL_BENCH_WORKERS", "0")) or runs)
+
+
 def floor_margin_db(product, floor):
     """How far the product stands above the numerical floor, in dB."""
     if product <= 0:
@@ -65,7 +70,7 @@ def two_tone(arguments, base, top):
     deck = write_deck(folder, "mixer_two_tone.sp", ["rig.sp", "lo_running.sp"], {"tone_amp": tone_amplitude}, top)
 
     # run the pair and the gain at 300 kHz side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers(2)) as pool:
         pair = pool.submit(simulate, deck, ["low_amp_v", "high_amp_v"])
         gain = pool.submit(tone_run, base, top)
         values = pair.result()
@@ -92,11 +97,10 @@ def two_tone(arguments, base, top):
 
 def blocker_levels(arguments, base, top):
     levels = [float(word) for word in arguments.levels.split(",")]
-    workers = int(os.environ.get("MODEL_BENCH_WORKERS", "0")) or len(levels) + 1
-    log(f"{len(levels) + 1} runs on {workers} workers")
+    log(f"{len(levels) + 1} runs on {workers(len(levels) + 1)} workers")
 
     # run every level and the quiet reference side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers(len(levels) + 1)) as pool:
         runs = {level: pool.submit(blocker_run, base, top, f"{-level:g}dbm_above", level, BLOCKER_OFFSET_HZ) for level in levels}
         quiet = pool.submit(blocker_run, base, top, "quiet", None, BLOCKER_OFFSET_HZ)
         failures = []

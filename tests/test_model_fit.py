@@ -168,13 +168,15 @@ def test_coefficients_missing_or_garbled_fail(tmp_path):
 
 
 def test_core_impedance_from_projections():
-    # v(t) = 2 Re(Z I exp(jwt)) across both sides for a circulating current of I = 1 mA peak
+    # A circulating current of 1 mA peak into 86-14j ohm per side gives 2 mA of current difference
+    # and twice one side's voltage across both.
     print("reading the core's input impedance")
-    side, current = complex(86, -14), 1e-3
-    voltage = 2 * side * current
+    side, circulating = complex(86, -14), 1e-3
+    voltage, current = 2 * side * circulating, 2 * circulating
     # projections on sin and cos over whole periods, up to a common scale
     areas = (-voltage.imag, voltage.real, 0.0, current)
     assert model_bench.core_impedance(*areas) == pytest.approx(side)
+    assert abs(model_bench.core_impedance(*areas)) != pytest.approx(abs(side) / 2)
     # a current read with the wrong sign gives a negative resistance
     assert model_bench.core_impedance(areas[0], areas[1], 0.0, -current).real == pytest.approx(-86)
 
