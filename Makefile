@@ -14,7 +14,7 @@ NOISE_SIM := signoff sim $(CONFIG) noise --corner tt -j 1 --out build/plots/nois
 BLOCKER_MODEL_SIM := signoff sim $(CONFIG) model --corner slow_cold --out build/plots/blocker_model
 BLOCKER_LEVELS_SIM := signoff sim studies/by_hand.toml blocker_levels --corner slow_cold --out build/plots/blocker_levels
 TWO_TONE_SIM := signoff sim studies/by_hand.toml two_tone --corner tt,slow_cold -j 1 --out build/two_tone/transistors
-TWO_TONE_MODEL_SIM := signoff sim $(CONFIG) model --corner tt,slow_cold --out build/two_tone/model
+TWO_TONE_MODEL_SIM := signoff sim $(CONFIG) model --corner tt,slow_cold -j 1 --out build/two_tone/model
 # Each run's simulations share this many workers, so a target uses this many cores at most.
 WORKERS ?= 3
 

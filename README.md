@@ -52,12 +52,15 @@ The design adds rows of its own, in the same configuration and in the drawn bloc
 | disabled supply, LO running | at most 10 uA | extracted | 1.38 | 0.16 | 1.89 | 1.35 | met |
 | TIA in-band level fall | at most 5 mV | schematic | | 0 | | | met |
 | model's cubic fit against the gm block's own IIP3 | at most 1 dB | model against schematic | 0.16 | 0.13 | 0.19 | 0.16 | met |
+| model's blocker loss against the transistors', -12 dBm above and below the LO, worse side | at most 0.3 dB | model against extracted | | 0.19 | | | met |
 | path resistance (signoff/switch_core.toml) | at most 70 ohm | drawn core | 38.7 | 64.7 | 66.7 | 28.0 | met |
 | window gap, schematic core as load (signoff/lo_buffer.toml) | at least 0 ps | drawn buffer | 21.45 | 40.86 | 39.20 | 11.85 | met |
 
 The three LO window rows and the path resistance come from runs of commit 5da277e, after the LO lines were shielded and the buffers' first stage was re-centred (doc/failures.md). The two LO window rows on the drawn buffers and core come from `signoff sim signoff/quadmix.toml lo_windows --corner tt,slow_cold,slow_hot,fast_cold -j 2 --out build/lo_corners` and `signoff sim signoff/quadmix.toml lo_windows --corner fast_cold --samples 20 -j 3 --out build/lo_mismatch`, and the drawn blocks' rows from `signoff run` on their configurations, which ended SIGNOFF PASS. The other rows were not rerun for that change. Spot runs of `gain` at slow_cold and slow_hot and of `power` at tt, at the same commit, read 13.71 dB, 13.62 dB and 16.96 mW.
 
 The drawn buffer reads wider gaps with the schematic core as its load, because that core has none of the LO lines' wiring capacitance. The row on the drawn buffers and core together is the one that holds for the product.
+
+The gm block is now fitted into a stand-in of the core's input impedance, and the core's conversion has blocker terms fitted from whole-mixer runs at -15 dBm (doc/datasheet.md, Model). The row on the model's blocker loss comes from `signoff sim signoff/quadmix.toml model --corner slow_cold` at commit fafd1f9, which read at slow_cold a gain difference of 0.15 dB, an IIP3 of -3.17 dBm and a cubic fit within 0.14 dB. The other model figures in the table are still those of commit be86216.
 
 The blocker row splits at slow_cold into -1.07 dB in the Gm's current into the core, -0.38 dB in the core's conversion and 0.00 dB in the TIA. The model IIP3 stretch row (0 dBm) is met at every corner. The noise stretch row (3.0 nV/rtHz) is not: it reads 3.91 (RF part 3.07, baseband part 2.43). The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis, and its RF part is referred by the current that each source drives into the TIA inputs. In a run without mismatch the function sideband ratio moves with the integration method (from 36.6 to 56.5 dB at slow_cold, doc/failures.md), so it shows the quadrature order with margin rather than the circuit's own image. The image from mismatch is the image-rejection row. The crossed corners are in doc/corners.md, and doc/datasheet.md gives the block's ports, operating conditions, main curves and the model's coefficients.
 
@@ -95,7 +98,16 @@ make mixer
 make test
 ```
 
-`make bench BENCH=tia_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs every row at every corner it is judged at. `make crossed BENCH=tia_ac` runs a bench at the crossed corners of doc/corners.md, `make study BENCH=core_impedance CORNER=tt` runs a bench that CI does not run, and `make noise_injection` checks the noise referral. `make pictures` redraws the layout pictures in doc/, and `make plots` reruns the simulations behind the datasheet's plots and redraws them into doc/plots/, together with the model's blocker and two-tone sweeps in doc/model_sweep.csv. `.ci/run` is what CI runs: it installs what it needs, runs `make test`, draws and extracts the layouts, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make bench BENCH=tia_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs every row at every corner it is judged at. `make crossed BENCH=tia_ac` runs a bench at the crossed corners of doc/corners.md, `make study BENCH=core_impedance CORNER=tt` runs a bench that CI does not run, and `make noise_injection` checks the noise referral. `make pictures` redraws the layout pictures in doc/, and `make plots` reruns the simulations behind the datasheet's plots and redraws them into doc/plots/, together with the model's blocker and two-tone sweeps in doc/model_sweep.csv.
+
+Two targets hold the model to longer transistor records than CI can afford. Neither runs in CI.
+
+| target | what it runs | writes | time at 3 cores |
+|---|---|---|---|
+| `make two_tone` | a 3.7 us two-tone record of the whole mixer at tt and slow_cold, tones at -20 dBm each 5.3 and 10.3 MHz above the LO, beside a tone run for the gain at 300 kHz, then the `model` bench at both corners | doc/two_tone.csv, the transistors' IIP3 against the model's with the product's margin over the numerical floor at 700 kHz | about 2 hours |
+| `make plot_blocker` | the `model` bench at slow_cold, and Gear runs of the whole mixer at slow_cold with a blocker 5 MHz above the LO at -18, -15, -12 and -9 dBm and without one | doc/plots/blocker_desense.png and doc/model_sweep.csv | about 1.5 hours |
+
+Both come from study benches in studies/by_hand.toml, which scripts/transistor_records.py runs. `WORKERS=2` caps the runs that each bench keeps going at once (3 by default), and the model bench reads the same cap from `MODEL_BENCH_WORKERS`. `.ci/run` is what CI runs: it installs what it needs, runs `make test`, draws and extracts the layouts, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 ## Benches
 
@@ -114,7 +126,7 @@ make test
 | lo_windows | gate duty, edges and the gaps between adjacent windows, on the buffers and core alone | all |
 | startup | bias and output settling after a supply ramp, after enable returns with the outputs held high, and after the outputs are forced high and released with the bias running, with each block's current and the settled levels checked | all |
 | path_resistance | on-resistance of a closed path of the drawn core | all |
-| model | a command bench (scripts/model_bench.py) that simulates the gm block's two-tone response, the TIA's transimpedance and the whole mixer at two in-band levels and with a tone 300 kHz above the LO, fits the model's coefficients, runs the model in Icarus, and prints the gain error against the transistors and the model's IIP3 | all |
+| model | a command bench (scripts/model_bench.py) that simulates the gm block's two-tone response into a stand-in of the core, the TIA's transimpedance and the whole mixer at two in-band levels and with a tone 300 kHz above the LO, and at slow_cold the whole mixer under a blocker 5 MHz above and below the LO at -15 and -12 dBm. It fits the model's coefficients, runs the model in Icarus, and prints the gain error against the transistors, the model's IIP3 and, at slow_cold, the model's blocker loss at -12 dBm against the transistors' | all |
 | core_impedance | the core's baseband impedance with the LO running, which benches/parts/core_source.sp holds | by hand |
 | noise_injection | tones injected at one switch and one degeneration half against the .noise referral | by hand |
 
@@ -135,8 +147,12 @@ A whole-mixer transient costs about 1.5 to 2.5 ms per Newton iteration, most of 
 | model, large in-band level | 0.7 us | trapezoids, trtol 20 | 137 s | 138 s | 137 s | 155 s |
 | model, tone at 300 kHz | 1.2 us | trapezoids, trtol 20 | 319 s | 279 s | 268 s | 331 s |
 | model, gm block, each of three levels | 0.3 us | Gear, 20 ps steps | 17 to 24 s | 19 to 25 s | 19 to 28 s | 22 to 26 s |
+| model, -40 dBm tone without a blocker | 1.0 us | trapezoids, trtol 20 | | 201 s | | |
+| model, -15 and -12 dBm blocker above and below the LO, each of four | 1.0 us | Gear | | 531 to 850 s | | |
 
 These times are with every core busy, and most runs took 1.3 to 2.5 times as long as in the run of commit 4910540 before the model bench was added (gain 121 to 152 s, function 269 to 368 s, blocker 708 s, noise 299 s, power 62 s). Every other deck takes a minute or less. `blocker` alone runs longer than ten minutes, so it carries `minutes = 60` in signoff/quadmix.toml and stays in signoff/pending as deck_time. The clean-clone `.ci/run` with an empty HOME took 21 minutes 46 s of wall time on 8 cores (140 CPU-minutes), against 13 minutes 40 s (68 CPU-minutes) before the model bench and its planted fault, which reruns the model bench at every corner, were added. The clean-clone run of commit 0b5ebff read the same figure for every row and took 19 minutes 53 s (123 CPU-minutes), with 816 s for `blocker`.
+
+The model bench's blocker runs at slow_cold add four Gear runs and a quiet run, 62 CPU-minutes in all with the bench's other runs (11 before). The slow_cold times in the two new rows come from the `rusage` line of each run's log in a run of commit fafd1f9 with three workers on a machine that other simulations kept busy, where the whole bench took 23 minutes. In CI, where each run has a worker of its own, the bench lasts about as long as its longest Gear run, and the planted degeneration fault, which reruns the bench at every corner, repeats these runs. The bench carries `minutes = 60` for them.
 
 ## Documents
 

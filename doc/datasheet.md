@@ -83,9 +83,12 @@ Every figure below comes from the clean-clone `.ci/run` of commit be86216, which
 | supply current with en low and the LO running | at most 10 uA | extracted | 1.38 | 0.16 | 1.89 | 1.35 | met |
 | TIA output fall over an in-band DC sweep | at most 5 mV | schematic | | 0 | | | met |
 | model's cubic fit against the gm block's own IIP3 | at most 1 dB | model against schematic | 0.16 | 0.13 | 0.19 | 0.16 | met |
+| model's gain change against the transistors' under a -12 dBm blocker, worse of the two sides | at most 0.3 dB | model against extracted | | 0.19 | | | met |
 | closed-path on-resistance of the core | at most 70 ohm | drawn core | 38.7 | 64.7 | 66.7 | 28.0 | met |
 
 The two LO window rows and the core's on-resistance come from runs of commit 5da277e, after the LO lines were shielded and the buffers' first stage was re-centred: `signoff sim signoff/quadmix.toml lo_windows --corner tt,slow_cold,slow_hot,fast_cold -j 2 --out build/lo_corners`, `signoff sim signoff/quadmix.toml lo_windows --corner fast_cold --samples 20 -j 3 --out build/lo_mismatch` and `signoff run signoff/switch_core.toml`. The other rows were not rerun for that change. Spot runs of `gain` at slow_cold and slow_hot and of `power` at tt, at the same commit, read 13.71 dB, 13.62 dB and 16.96 mW.
+
+The model rows changed when the gm block was fitted into a stand-in of the core and the core was given blocker terms. The row on the model's blocker loss and the slow_cold model figures in the Model section come from a `model` run at commit fafd1f9, which read a gain difference of 0.15 dB, an IIP3 of -3.17 dBm (so the stretch row is missed at slow_cold) and a cubic fit within 0.14 dB at slow_cold. The model rows at the other corners above are still those of commit be86216.
 
 The blocker row is the one binding row not met. At slow_cold the wanted tone's gain falls by 1.07 dB in the Gm's current into the core, by 0.38 dB in the core's conversion and by 0.00 dB in the TIA. It stays open after three recorded design attempts, which signoff/pending lists. The sideband ratio is taken without mismatch and moves with the integration method, so it shows the quadrature order with margin, and the image from mismatch is the image-rejection row.
 
@@ -129,42 +132,58 @@ model/quadmix.sv is a real-number SystemVerilog model of the whole block. It wor
 Each step applies, in order:
 
 1. the transconductor, i = g1 x + g3 |x|^2 x, with the drive magnitude held at the cubic's turning point;
-2. the switch core, which multiplies the current by sqrt(2)/pi and by its measured loss;
+2. the switch core, which multiplies the current by sqrt(2)/pi, by its measured loss L and by 1 + e p + o q, where p = |i|^2 and q is p weighted by the envelope's frequency over 5 MHz, so that a lone tone 5 MHz above the LO has q = p and one 5 MHz below has q = -p;
 3. the TIA, a single pole of gain R at the frequency fp, held exactly over one step;
 4. the TIA's output limit, a hard clip of each output at plus or minus its level.
 
-The bench sets every coefficient before the first clock, from plusargs. Each comes from a block simulation at the corner you model:
+The even term e is the core's compression in the power of the Gm's current, and the odd term o is the part of it that depends on the blocker's side. Together they carry the loss that the switches and their interaction with the TIAs add under a blocker.
+
+The bench sets every coefficient before the first clock, from plusargs. Each comes from a simulation at the corner you model:
 
 | coefficient | from | method |
 |---|---|---|
-| gm_linear, gm_cubic (g1, g3, complex) | the gm block alone, with its bias, into 50 ohm per side | two tones at 915 and 925 MHz at -25, -20 and -15 dBm each, a least-squares fit of both tones and both third-order products |
+| gm_linear, gm_cubic (g1, g3, complex) | the gm block alone, with its bias, into a resistor and a capacitor per side that stand for the core's input impedance, read from the whole mixer at -30 dBm | two tones at 915 and 925 MHz at -25, -20 and -15 dBm each, a least-squares fit of both tones and both third-order products |
 | gm_limit_v | the same fit | the drive at which the cubic turns over |
 | tia_gain_ohm, tia_pole_hz | the TIA alone, driven by a current through the core's baseband source impedance | a single-pole fit of its transimpedance from 10 kHz to 3 MHz |
-| core_loss (complex) | the whole mixer at -30 dBm, RF at the LO frequency, drawn core and buffers | the settled I and Q levels over g1, sqrt(2)/pi and R |
+| core_loss (L, complex) | the whole mixer at -30 dBm, RF at the LO frequency, drawn core and buffers | the settled I and Q levels over g1, sqrt(2)/pi and R |
+| core_even, core_odd (e, o) | the whole mixer at slow_cold with a -40 dBm tone at the LO, without a blocker and with a -15 dBm blocker 5 MHz above and 5 MHz below the LO | Newton steps on the model until its gain change matches the transistors' on both sides within 0.002 dB |
 | tia_limit_v | the whole mixer, RF at the LO frequency, driven 2 to 6 dB past the TIA's limit | the level at which the model's settled output matches the transistors' |
 
-The `model` bench makes all of these runs at the corner it is given, writes the coefficients into coefficients.txt in its run folder, and then holds the model to the transistors. A tone 300 kHz above the LO at -40 dBm gives the gain of the whole mixer, with the drawn core and buffers, and the model must agree within 0.5 dB. Two tones 5.3 and 10.3 MHz above the LO at -30 dBm each give the model's third-order product at 300 kHz, from which the bench prints the IIP3 in available power. It also checks that the fitted cubic reproduces the gm block's own two-tone IIP3 at -25 dBm within 1 dB.
+The blocker runs are made at slow_cold only, where the specification judges the blocker, and at the other corners e and o are zero. The runs with a blocker integrate with Gear, and the run without one with trapezoids at trtol=20.
 
-| coefficient | tt | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| g1 of the gm block, mS | 6.90 | 6.08 | 6.16 | 7.74 |
-| gm block's own IIP3 at -25 dBm per tone, dBm | 7.13 | 4.91 | 7.25 | 7.24 |
-| IIP3 of the fitted cubic, dBm | 6.97 | 4.78 | 7.05 | 7.08 |
-| TIA gain, ohm | 1791 | 1953 | 1954 | 1612 |
-| TIA pole, MHz | 1.261 | 1.055 | 1.033 | 1.566 |
-| largest error of the pole fit up to 3 MHz, dB | 0.13 | 0.12 | 0.21 | 0.10 |
-| core loss, dB | -0.23 | -0.88 | -0.92 | 0.05 |
-| TIA output limit, V | 0.448 | 0.364 | 0.341 | 0.499 |
-| large in-band level, dBm | -17.3 | -16.3 | -16.4 | -17.6 |
-| compression of the transistors at that level, dB | -2.96 | -4.58 | -5.33 | -1.46 |
-| transistor gain at 300 kHz, dB | 14.51 | 13.39 | 13.49 | 14.95 |
-| model gain at 300 kHz, dB | 14.44 | 13.34 | 13.40 | 14.88 |
-| model IIP3, dBm | 6.99 | 4.83 | 7.09 | 7.08 |
+The `model` bench makes all of these runs at the corner it is given, writes the coefficients into coefficients.txt in its run folder, and then holds the model to the transistors. A tone 300 kHz above the LO at -40 dBm gives the gain of the whole mixer, with the drawn core and buffers, and the model must agree within 0.5 dB. Two tones 5.3 and 10.3 MHz above the LO at -30 dBm each give the model's third-order product at 300 kHz, from which the bench prints the IIP3 in available power. It also checks that the fitted cubic reproduces the gm block's own two-tone IIP3 at -25 dBm within 1 dB. At slow_cold it runs the whole mixer once more on each side with the blocker at -12 dBm, and the model's gain change must agree with the transistors' within 0.3 dB on both sides (row model_blocker_agreement). These -12 dBm runs take no part in the fit.
 
-These are the figures that the `model` bench printed at each corner in the clean-clone run of commit be86216. The core loss lumps together everything between the gm block's current into its 50 ohm load and the TIA's input current in the whole mixer, so it can come out slightly positive, as at fast_cold. The model's IIP3 is set by the Gm's cubic term, because at -30 dBm per tone the TIA stays well below its limit.
+The figures below come from `MODEL_BENCH_WORKERS=3 signoff sim signoff/quadmix.toml model --corner slow_cold --out build/model_slow_cold` at commit fafd1f9. The other corners were not rerun for this model, and the datasheet gives no figures for them.
 
-scripts/model_sweep.py runs two longer records on the slow_cold coefficients, and `make plot_blocker` writes both into doc/model_sweep.csv. The blocker sweep is the curve in the plot above. It stays within 1 dB up to a -8 dBm blocker (-0.96 dB) and then falls to -4.2 dB at -6 dBm. There the blocker, cut by the TIA's pole to about 0.42 V peak at the output, passes the TIA's output limit of 0.364 V, and the clipped output takes the wanted tone down with it. The two-tone sweep, tones at 5.3 and 10.3 MHz from -40 to -10 dBm each, keeps the third-order product on its 3 to 1 slope throughout, so the model's IIP3 reads 4.83 dBm at every level. At -10 dBm each the pair still stays below the Gm's turning point, and the product at 300 kHz comes from the Gm's cubic term to the table's precision.
+| coefficient or figure | slow_cold |
+|---|---|
+| core input impedance per side, ohm | 82.3-21.0j |
+| g1 of the gm block into that stand-in, mS | 5.52 |
+| gm block's own IIP3 at -25 dBm per tone, dBm | 4.96 |
+| IIP3 of the fitted cubic, dBm | 4.82 |
+| core loss, dB | 0.02 |
+| e, per mA² | -0.0313 |
+| o, per mA² | -0.0283 |
+| TIA gain, ohm | 1953 |
+| TIA pole, MHz | 1.055 |
+| TIA output limit, V | 0.371 |
+| transistor gain at 300 kHz, dB | 13.25 |
+| model gain at 300 kHz, dB | 13.40 |
+| model IIP3, dBm | -3.17 |
 
-Note the model's limits. The gm block is fitted into a fixed 50 ohm load. In the whole mixer the core's RF input impedance rises under a strong blocker (C1 in doc/design_review.rst), so the Gm's current into the core falls more than its own cubic predicts, and the model shows less blocker desense than the transistors do (see the plot above). The model has no noise, no I/Q mismatch and no LO path.
+With the Gm in its real load the core's loss is close to 0 dB (it was -0.88 dB into 50 ohm), so the current division between the Gm and the core now sits in g1. The gain change under the blocker reads:
+
+| blocker | transistors | model | difference |
+|---|---|---|---|
+| -15 dBm, 5 MHz above the LO (fit) | -0.861 | -0.861 | 0.000 |
+| -15 dBm, 5 MHz below the LO (fit) | -0.312 | -0.311 | 0.001 |
+| -12 dBm, 5 MHz above the LO | -1.542 | -1.735 | 0.194 |
+| -12 dBm, 5 MHz below the LO | -0.462 | -0.623 | 0.161 |
+
+The Gm's own cubic gives -0.18 dB at -15 dBm and -0.37 dB at -12 dBm on either side, so most of the loss is in the core's terms. The model overstates the loss at -12 dBm on both sides, because the transistors' loss grows more slowly than the power of the blocker.
+
+scripts/model_sweep.py runs longer records on the coefficients that a bench run wrote, and `make plot_blocker` writes them into doc/model_sweep.csv. The blocker sweeps, on each side of the LO, are the curves in the plot above. The two-tone sweep has tones at 5.3 and 10.3 MHz from -40 to -10 dBm each.
+
+Note the model's limits. The core's terms are memoryless, so the same terms that carry the blocker loss also make third-order products, and at slow_cold the model's IIP3 falls from 4.83 dBm to -3.17 dBm, while transistor two-tone runs at slow_cold read about 3 dBm (doc/failures.md). The transistors lose more gain under a blocker than their intercept implies, which points to a mechanism with memory that the model does not have. The odd term is linear in the blocker's offset, so it holds near 5 MHz only. At corners other than slow_cold the core's conversion is constant. The model has no noise, no I/Q mismatch and no LO path.
 
 You can run the bench at one corner with `make bench BENCH=model CORNER=slow_cold`, and `scripts/model_sweep.py` runs longer records on the coefficients that it wrote.

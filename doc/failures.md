@@ -131,3 +131,15 @@ Fix: every LO line runs between two grounded shield lines 0.8 um away, on both M
 | shielded lines, 8.8 um | 5da277e | 11.35 ps | 5.40 ps | 9.12 ps | 1.88 ps |
 
 Each row comes from `signoff sim signoff/quadmix.toml lo_windows --corner fast_cold --samples 20 -j 3` at its commit. Without mismatch the gaps at tt, slow_cold and slow_hot went from 10.75, 24.71 and 23.28 ps to 18.94, 34.61 and 33.71 ps, which shortens each window by 6 to 8 ps, under 3% of its 272 ps. `gain` at commit 5da277e read 13.71 dB at slow_cold and 13.62 dB at slow_hot, and `power` at tt 16.96 mW, against 13.64 dB, 13.74 dB and 17.00 mW in the clean-clone run of commit be86216. In `lo_windows` at tt the lighter LO lines save the four buffers 33 uA and the wider first stage adds 3.5 uA. lo_window_gap_mismatch in signoff/quadmix.toml now holds every seed at fast_cold to 0 ps or more.
+
+## The model missed most of the blocker loss
+
+The first model fitted the gm block into 50 ohm per side and gave the core a constant loss. At slow_cold it lost 0.37 dB under a -12 dBm blocker 5 MHz above the LO, where the transistors lose about 1.5 dB, and its curve in the datasheet kept the loss within 1 dB up to -8 dBm. In the whole mixer the Gm drives the core, whose input impedance (82-21j ohm per side at slow_cold) divides the current with the Gm's own output impedance, and most of the blocker loss arises in the core and its interaction with the TIAs, which a constant loss cannot show. The loss also depends on the blocker's side, which no memoryless model can show.
+
+Fix: the gm block is fitted into a resistor and capacitor that stand for the core's input impedance, read from the whole mixer at the same corner. The core's conversion has a term in the power of the Gm's current and a term in that power weighted by the envelope's frequency, so that a blocker above and below the LO can cost different amounts. At slow_cold both terms come from whole-mixer runs at -15 dBm, and the `model` bench holds the model at -12 dBm to runs of its own on each side (row model_blocker_agreement).
+
+## The model's blocker terms cut its IIP3
+
+With the core's blocker terms fitted at slow_cold, the `model` bench at commit fafd1f9 read a model IIP3 of -3.17 dBm, where the model without them read 4.83 dBm and the gm block alone in the core's stand-in reads 4.96 dBm. The terms are memoryless, so the term that costs 0.5 to 1.4 dB under a -12 dBm blocker also makes a third-order product of two tones 5 MHz apart. The transistors lose more gain under a blocker than a memoryless stage with their own intercept would, so part of their loss needs a mechanism with memory, for example a level that follows the blocker's mean power more slowly than the tones' 5 MHz beat.
+
+Not fixed. The model still meets the model_iip3 row at slow_cold (at least -4 dBm), and misses its stretch row (0 dBm) there. A fix needs a time constant for the core's terms, fitted from a run that sees the tones' beat, such as `make two_tone`.
