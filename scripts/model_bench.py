@@ -63,8 +63,12 @@ CORE_FIT_TOLERANCE_DB = 0.002
 CORE_FIT_STEPS = 8
 
 
+# name on the progress lines, which a script that borrows these runs replaces with its own
+LOG_NAME = "model"
+
+
 def log(message):
-    print(f"model: {message}", file=sys.stderr, flush=True)
+    print(f"{LOG_NAME}: {message}", file=sys.stderr, flush=True)
 
 
 def environment(name):

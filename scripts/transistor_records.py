@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 
+import model_bench
 import model_fit
 from measure import MeasurementError, period_means, read_columns, run_folder, tones_fit
 from model_bench import (BLOCKER_OFFSET_HZ, LO_HZ, PRODUCT_OFFSET_HZ, TWO_TONE_OFFSETS_HZ, blocker_run, change_db, log,
@@ -130,6 +131,7 @@ def main(argv=None):
     blocker = records.add_parser("blocker", help="gain change of a -40 dBm tone under a blocker 5 MHz above the LO")
     blocker.add_argument("--levels", default="-18,-15,-12,-9", help="blocker levels in dBm, with commas between them")
     arguments = parser.parse_args(argv)
+    model_bench.LOG_NAME = "transistor_records"
     base = run_folder() / "runs"
     base.mkdir(parents=True, exist_ok=True)
     top = top_level(base)
