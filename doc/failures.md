@@ -140,6 +140,6 @@ Fix: the gm block is fitted into a resistor and capacitor that stand for the cor
 
 ## The model's blocker terms cut its IIP3
 
-With the core's blocker terms fitted at slow_cold, the `model` bench at commit fafd1f9 read a model IIP3 of -3.17 dBm, where the model without them read 4.83 dBm and the gm block alone in the core's stand-in reads 4.96 dBm. The terms are memoryless, so the term that costs 0.5 to 1.4 dB under a -12 dBm blocker also makes a third-order product of two tones 5 MHz apart. The transistors lose more gain under a blocker than a memoryless stage with their own intercept would, so part of their loss needs a mechanism with memory, for example a level that follows the blocker's mean power more slowly than the tones' 5 MHz beat.
+With the core's blocker terms fitted at slow_cold, the `model` bench at commit fafd1f9 read a model IIP3 of -3.17 dBm, where the model without them read 4.83 dBm and the gm block alone in the core's stand-in reads 4.96 dBm. A 3.7 us two-tone record of the transistors at slow_cold, tones at -20 dBm each, read 3.43 dBm, with the product 27.5 dB above the numerical floor at 700 kHz (`MODEL_BENCH_WORKERS=1 signoff sim studies/by_hand.toml two_tone --corner slow_cold`). The terms are memoryless, so the term that costs 0.5 to 1.4 dB under a -12 dBm blocker also makes a third-order product of two tones 5 MHz apart. The transistors lose more gain under a blocker than a memoryless stage with their own intercept would, so part of their loss needs a mechanism with memory, for example a level that follows the blocker's mean power more slowly than the tones' 5 MHz beat.
 
 Not fixed. The model still meets the model_iip3 row at slow_cold (at least -4 dBm), and misses its stretch row (0 dBm) there. A fix needs a time constant for the core's terms, fitted from a run that sees the tones' beat, such as `make two_tone`.
