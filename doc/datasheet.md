@@ -102,12 +102,12 @@ The TIA's transimpedance with the core's highest baseband source resistance, 121
 
 ![gain change against blocker level](plots/blocker_desense.png)
 
-The gain change of a -40 dBm wanted tone at the LO against the level of a blocker 5 MHz from the LO, at slow_cold (`make plot_blocker`). The curves are the model on each side, with the coefficients of the `model` run at commit fafd1f9 (doc/model_sweep.csv). The squares are Gear runs of the whole mixer with the extracted core and buffers, blocker above the LO, from `signoff sim studies/by_hand.toml blocker_levels --corner slow_cold` at commit 2f73e9c.
+The gain change of a -40 dBm wanted tone at the LO against the level of a blocker 5 MHz from the LO, at slow_cold (`make plot_blocker`). The curves are the model on each side, with the coefficients of the `model` run at commit fafd1f9 (doc/model_sweep.csv). The squares are Gear runs of the whole mixer with the extracted core and buffers, blocker above the LO, from `signoff sim studies/by_hand.toml blocker_levels --corner slow_cold` at commit fafd1f9.
 
 | blocker above the LO | -18 dBm | -15 dBm | -12 dBm | -9 dBm |
 |---|---|---|---|---|
 | transistors, dB | -0.46 | -0.86 | -1.54 | -2.81 |
-| model, dB | -0.43 | -0.88 | -1.74 | -3.63 |
+| model, read from its 2 dB sweep, dB | -0.43 | -0.88 | -1.74 | -3.63 |
 
 The model follows the transistors within 0.2 dB up to -12 dBm, the level that the model_blocker_agreement row judges, and overstates the loss beyond it, by 0.8 dB at -9 dBm. The model's loss grows with the blocker's power, and the transistors' a little more slowly, by a factor of about 1.8 for each 3 dB.
 
