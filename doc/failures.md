@@ -144,3 +144,15 @@ Fix attempted, three more times (attempts 4 to 6 of the blocker row):
 - Miller capacitors of 6.7 pF read -1.35 dB above and +0.61 dB below the LO in the study deck, on the core before its LO lines were shielded, with 58.4 degrees of differential margin at slow_cold.
 
 None was kept. Each lowers the symmetric part of the loss but enlarges the part that flips sign with the side, and the row above the LO stays near -1.35 dB. On copies of the op-amp, `tia_common_mode` read 6.6 mV of ripple with twice the output stage's quiescent current, for 4.6 mA more supply current for the two TIAs, and 5.9 mV with a class-AB replica twice as strong, for 3.1 mA more, against 1.0 mW of power margin at tt. The row needs an output stage whose class-AB law makes no common-mode current, or a common-mode loop with its crossover well above 10 MHz, within the TIA's present current, and it stays in signoff/pending.
+
+## The model missed most of the blocker loss
+
+The first model fitted the gm block into 50 ohm per side and gave the core a constant loss. At slow_cold it lost 0.37 dB under a -12 dBm blocker 5 MHz above the LO, where the transistors lose about 1.5 dB, and its curve in the datasheet kept the loss within 1 dB up to -8 dBm. In the whole mixer the Gm drives the core, whose input impedance (82-21j ohm per side at slow_cold) divides the current with the Gm's own output impedance, and most of the blocker loss arises in the core and its interaction with the TIAs, which a constant loss cannot show. The loss also depends on the blocker's side, which no memoryless model can show.
+
+Fix: the gm block is fitted into a resistor and capacitor that stand for the core's input impedance, read from the whole mixer at the same corner. The core's conversion has a term in the power of the Gm's current and a term in that power weighted by the envelope's frequency, so that a blocker above and below the LO can cost different amounts. At slow_cold both terms come from whole-mixer runs at -15 dBm, and the `model` bench holds the model at -12 dBm to runs of its own on each side (row model_blocker_agreement).
+
+## The model's blocker terms cut its IIP3
+
+With the core's blocker terms fitted at slow_cold, the `model` bench at commit fafd1f9 read a model IIP3 of -3.17 dBm, where the model without them read 4.83 dBm and the gm block alone in the core's stand-in reads 4.96 dBm. A 3.7 us two-tone record of the transistors at slow_cold, tones at -20 dBm each, read 3.43 dBm, with the product 27.5 dB above the numerical floor at 700 kHz (`MODEL_BENCH_WORKERS=1 signoff sim studies/by_hand.toml two_tone --corner slow_cold`). The terms are memoryless, so the term that costs 0.5 to 1.4 dB under a -12 dBm blocker also makes a third-order product of two tones 5 MHz apart. The transistors lose more gain under a blocker than a memoryless stage with their own intercept would, so part of their loss needs a mechanism with memory, for example a level that follows the blocker's mean power more slowly than the tones' 5 MHz beat.
+
+Not fixed. The model still meets the model_iip3 row at slow_cold (at least -4 dBm), and misses its stretch row (0 dBm) there. A fix needs a time constant for the core's terms, fitted from a run that sees the tones' beat, such as `make two_tone`.
