@@ -16,7 +16,6 @@ Brf_n rf_mid_n 0 v = {-rf_amp/2} * sin(2*pi*{lo_freq}*time) * (time < {tone_star
 * A blocker_offset of -5 MHz puts it below the LO, and a blocker_amp of 0 gives the quiet run.
 .param blocker_amp=0.2245
 .param blocker_offset=5e6
-.csparam blocker_amp={blocker_amp}
 .csparam blocker_frequency={lo_freq+blocker_offset}
 .csparam offset_frequency={abs(blocker_offset)}
 Vblocker_p rf_source_p rf_mid_p sin(0 {blocker_amp/2} {lo_freq+blocker_offset})
@@ -33,16 +32,10 @@ save v(xdut.core_ip) v(xdut.core_in) v(xdut.core_qp) v(xdut.core_qn)
 save v(xdut.core_rf_p) v(xdut.core_rf_n)
 save @r.xdut.xgm.xccp.r1[i] @r.xdut.xgm.xccn.r1[i]
 
-* choose the integration
-* The quiet run has nothing to ring, so it takes trapezoids at a wide truncation tolerance, as
-* the gain deck does. Under the blocker trapezoids rang, so that the settled level moved by 10%
-* from one window to the next, and Gear with a wider tolerance spread it by 2%, so that run keeps
-* Gear at the default tolerance.
-if blocker_amp = 0
-  option method=trap trtol=20
-else
-  option method=gear trtol=7
-end
+* Both runs keep Gear at the default tolerance. Under the blocker trapezoids rang, so that the
+* settled level moved by 10% from one window to the next, and Gear with a wider tolerance spread
+* it by 2%. The quiet run read 0.08 dB more gain with trapezoids at trtol=20 than with Gear at
+* slow_cold, which would have counted as loss.
 tran 50p 1.0u
 let run_end = time[length(time)-1]
 if run_end < 0.999e-6
@@ -135,7 +128,7 @@ meas tran tia_input_min min v(xdut.core_ip) from=0.8u to=1.0u
 meas tran tia_input_max max v(xdut.core_ip) from=0.8u to=1.0u
 meas tran output_min min v(bb_ip) from=0.8u to=1.0u
 meas tran output_max max v(bb_ip) from=0.8u to=1.0u
-print gain_db gm_ms core_db tia_db supply_ma rf_blocker_mv tia_blocker_mv
+print rf_amp_v gain_db gm_ms core_db tia_db supply_ma rf_blocker_mv tia_blocker_mv
 print rf_node_min rf_node_max tia_input_min tia_input_max output_min output_max
 let time_points = length(time)
 print time_points

@@ -36,10 +36,9 @@ COMPARE_DBM = -40
 TONE_START_S = 0.3e-6
 TONE_STOP_S = 1.2e-6
 
-# whole-mixer blocker runs, at slow_cold only
+# whole-mixer blocker runs, only for the blocker agreement row
 # The runs at the fit level set the core's blocker terms on each side, and those at the compare
 # level hold the model to the transistors.
-BLOCKER_CORNERS = ("slow_cold",)
 BLOCKER_OFFSET_HZ = 5e6
 BLOCKER_WANTED_DBM = -40
 BLOCKER_FIT_DBM = -15
@@ -193,17 +192,34 @@ def core_impedance(voltage_sine, voltage_cosine, current_sine, current_cosine):
 
 def blocker_run(base, top, name, blocker_dbm, offset):
     """Block-input wanted amplitude and settled gain of the wanted tone, with a blocker or without one."""
+    # The blocker bench's own deck serves, and its import waits until here because that bench
+    # borrows this one's helpers.
+    from blocker_bench import write_deck as write_blocker_deck
+
     folder = base / f"blocker_{name}"
-    quiet = blocker_dbm is None
     parameters = {
         "rf_amp": model_fit.emf_peak(BLOCKER_WANTED_DBM),
-        "blocker_amp": 0.0 if quiet else model_fit.emf_peak(blocker_dbm),
+        "blocker_amp": 0.0 if blocker_dbm is None else model_fit.emf_peak(blocker_dbm),
         "blocker_offset": offset,
-        "trapezoids": 1 if quiet else 0,
     }
-    deck = write_deck(folder, "mixer_blocker.sp", ["rig.sp", "lo_running.sp"], parameters, top)
-    values = simulate(deck, ["rf_amp_v", "output_level"])
-    return values["rf_amp_v"], values["output_level"] / values["rf_amp_v"]
+    deck = write_blocker_deck(folder, parameters, top)
+    values = simulate(deck, ["rf_amp_v", "gain_db"])
+    return values["rf_amp_v"], 10 ** (values["gain_db"] / 20)
+
+
+def blocker_row():
+    """Whether this run serves the blocker agreement row, which sets model_blocker.
+
+    The blocker runs cost five Gear runs of the whole mixer, so the runs of the other rows, and
+    the planted faults' reruns of them, leave the core's blocker terms at zero.
+    """
+    value = os.environ.get("SIGNOFF_MODEL_BLOCKER")
+    if not value:
+        return False
+    try:
+        return float(value) != 0
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_MODEL_BLOCKER is not a number: {value}") from None
 
 
 def change_db(blocked, quiet):
@@ -334,7 +350,7 @@ def main():
     # Every run has a worker of its own unless MODEL_BENCH_WORKERS caps them. The long Gear runs
     # with a blocker go first. The large level and the block runs wait for the small level, which
     # gives the one its drive and the other the core's input impedance.
-    blocker_runs = os.environ.get("SIGNOFF_CORNER") in BLOCKER_CORNERS
+    blocker_runs = blocker_row()
     jobs = {}
     if blocker_runs:
         for level, dbm in (("fit", BLOCKER_FIT_DBM), ("compare", BLOCKER_COMPARE_DBM)):

@@ -98,7 +98,7 @@ make mixer
 make test
 ```
 
-`make bench BENCH=tia_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs every row at every corner it is judged at. `make crossed BENCH=tia_ac` runs a bench at the crossed corners of doc/corners.md, `make study BENCH=core_impedance CORNER=tt` runs a bench that CI does not run, and `make noise_injection` checks the noise referral. `make pictures` redraws the layout pictures in doc/, and `make plots` reruns the simulations behind the datasheet's plots and redraws them into doc/plots/, together with the model's blocker and two-tone sweeps in doc/model_sweep.csv.
+`make bench BENCH=tia_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs every row at every corner it is judged at. `make crossed BENCH=tia_ac` runs a bench at the crossed corners of doc/corners.md, `make study BENCH=core_impedance CORNER=tt` runs a bench that CI does not run, `make noise_injection` checks the noise referral, and `make blocker_study` runs the blocker side study at slow_cold and writes doc/blocker_study.csv (20 whole-mixer runs, six at a time). `make pictures` redraws the layout pictures in doc/, and `make plots` reruns the simulations behind the datasheet's plots and redraws them into doc/plots/, together with the model's blocker and two-tone sweeps in doc/model_sweep.csv.
 
 Two targets hold the model to longer transistor records than CI can afford. Neither runs in CI.
 
@@ -114,7 +114,7 @@ Both come from study benches in studies/by_hand.toml, which scripts/transistor_r
 | bench | what it measures | corners |
 |---|---|---|
 | gain | conversion gain at the LO frequency from the I and Q levels before and after a 180 degree step of the RF phase, each extrapolated to its settled value, which stops on a schematic core | all |
-| blocker | change of the settled gain under a -12 dBm available blocker 5 MHz above the LO, in two runs whose wanted tone starts at 0.5 us, with the Gm, core and TIA shares and the peak swings, which stops on a schematic core | slow_cold |
+| blocker | a command bench (scripts/blocker_bench.py) that runs benches/blocker.sp quiet and under a -12 dBm available blocker 5 MHz from the LO side by side, both with Gear, and prints the change of the settled gain of a wanted tone at the LO, its Gm, core and TIA shares, the blocker levels into the core and at the TIA inputs, and the peak swings. It stops on a schematic core. The specification's row takes the blocker above the LO and blocker_desense_below takes it below | slow_cold |
 | function | gain and sideband ratio of I + jQ for a tone 300 kHz above the LO, from a least-squares fit of the tone, its level and the TIA's settling tail to the outputs averaged over each LO period | all |
 | iq_mismatch | image rejection from the mismatched LO path and TIA gains, 20 seeds | tt |
 | tia_ac | TIA -3 dB bandwidth, driven through the core's lowest and highest baseband resistance | all |
@@ -126,11 +126,13 @@ Both come from study benches in studies/by_hand.toml, which scripts/transistor_r
 | lo_windows | gate duty, edges and the gaps between adjacent windows, on the buffers and core alone | all |
 | startup | bias and output settling after a supply ramp, after enable returns with the outputs held high, and after the outputs are forced high and released with the bias running, with each block's current and the settled levels checked | all |
 | path_resistance | on-resistance of a closed path of the drawn core | all |
-| model | a command bench (scripts/model_bench.py) that simulates the gm block's two-tone response into a stand-in of the core, the TIA's transimpedance and the whole mixer at two in-band levels and with a tone 300 kHz above the LO, and at slow_cold the whole mixer under a blocker 5 MHz above and below the LO at -15 and -12 dBm. It fits the model's coefficients, runs the model in Icarus, and prints the gain error against the transistors, the model's IIP3 and, at slow_cold, the model's blocker loss at -12 dBm against the transistors' | all |
+| model | a command bench (scripts/model_bench.py) that simulates the gm block's two-tone response into a stand-in of the core, the TIA's transimpedance and the whole mixer at two in-band levels and with a tone 300 kHz above the LO. For its blocker row, which sets model_blocker, it adds the whole mixer under a blocker 5 MHz above and below the LO at -15 and -12 dBm and a quiet run, through benches/blocker.sp. It fits the model's coefficients, runs the model in Icarus, and prints the gain error against the transistors, the model's IIP3 and, for the blocker row, the model's blocker loss at -12 dBm against the transistors' | all |
 | core_impedance | the core's baseband impedance with the LO running, which benches/parts/core_source.sp holds | by hand |
 | noise_injection | tones injected at one switch and one degeneration half against the .noise referral | by hand |
+| blocker_side | the wanted tone's settled level under the blocker, with the Gm, the op-amps or the TIAs' output common mode replaced by stand-ins (benches/parts/linear_blocks.sp) or the windows reversed, and the blocker current into the core and its levels at the RF nodes and the TIA inputs | by hand |
+| tia_common_mode | the I and Q TIAs driven by a DC wanted current and a baseband blocker in quadrature, with the output common-mode impedance and ripple at twice the blocker offset | by hand |
 
-Every bench except `model` is a plain ngspice deck in benches/. The `model` bench writes its decks from the templates in benches/model/, behind the corner's models and netlists that signoff hands it. The LO comes from 50 ohm sources as full-swing sines, RF from a 100 ohm differential source, and each output carries 2 pF. Decks that need more than ngspice's measures hand their records to the scripts in scripts/, which tests/ covers.
+Every bench except `model` and `blocker` is a plain ngspice deck in benches/. Those two write their decks from benches/blocker.sp and the templates in benches/model/, behind the corner's models and netlists that signoff hands them. The LO comes from 50 ohm sources as full-swing sines, RF from a 100 ohm differential source, and each output carries 2 pF. Decks that need more than ngspice's measures hand their records to the scripts in scripts/, which tests/ covers.
 
 ## Simulation time
 
