@@ -8,19 +8,13 @@ import sys
 from measure import MeasurementError, run_folder
 from model_bench import ROOT, environment, log, simulate, top_level
 
+BLOCKER_OFFSET_HZ = 5e6
 FIGURES = ["gain_db", "gm_ms", "core_db", "tia_db", "supply_ma", "rf_blocker_mv", "tia_blocker_mv", "ratio"]
 SWINGS = ["rf_node_min", "rf_node_max", "tia_input_min", "tia_input_max", "output_min", "output_max"]
 
-
-def blocker_offset():
-    """The blocker's offset from the LO that signoff set for this row, or None for the deck's own."""
-    value = os.environ.get("SIGNOFF_BLOCKER_OFFSET")
-    if not value:
-        return None
-    try:
-        return float(value)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_BLOCKER_OFFSET is not a number: {value}") from None
+# Names of each side's figures
+# The blocker above the LO is the specification's row and keeps the plain names.
+SIDES = {"": BLOCKER_OFFSET_HZ, "_below": -BLOCKER_OFFSET_HZ}
 
 
 def write_deck(folder, parameters, top):
@@ -36,41 +30,45 @@ def write_deck(folder, parameters, top):
     return deck
 
 
+def report(quiet, blocked, suffix):
+    """Print one side's gain change, its shares and the swings under its blocker."""
+    print(f"gain_blocked{suffix}_db = {blocked['gain_db']:.4f}")
+    print(f"gm_blocked{suffix}_ms = {blocked['gm_ms']:.4f}")
+    print(f"supply_blocked{suffix}_ma = {blocked['supply_ma']:.4f}")
+    print(f"settling_blocked{suffix} = {blocked['ratio']:.4f}")
+    print(f"rf_blocker{suffix}_mv = {blocked['rf_blocker_mv']:.3f}")
+    print(f"tia_blocker{suffix}_mv = {blocked['tia_blocker_mv']:.4f}")
+    for name in SWINGS:
+        print(f"{name}{suffix}_v = {blocked[name]:.4f}")
+    print(f"gm_change{suffix}_db = {20 * math.log10(blocked['gm_ms'] / quiet['gm_ms']):.4f}")
+    print(f"core_change{suffix}_db = {blocked['core_db'] - quiet['core_db']:.4f}")
+    print(f"tia_change{suffix}_db = {blocked['tia_db'] - quiet['tia_db']:.4f}")
+    print(f"gain_change{suffix}_db = {blocked['gain_db'] - quiet['gain_db']:.4f}")
+
+
 def main():
     folder = run_folder()
     base = folder / "runs"
     base.mkdir(parents=True, exist_ok=True)
     top = top_level(base)
-    offset = blocker_offset()
-    shared = {} if offset is None else {"blocker_offset": offset}
-    log(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, blocker offset {offset if offset is not None else 'of the deck'}, runs in {base}")
+    log(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, runs in {base}")
 
-    # run the quiet and the blocked mixer side by side
-    quiet_deck = write_deck(base / "quiet", dict(shared, blocker_amp=0), top)
-    blocked_deck = write_deck(base / "blocked", shared, top)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        quiet_run = pool.submit(simulate, quiet_deck, FIGURES)
-        blocked_run = pool.submit(simulate, blocked_deck, FIGURES + SWINGS)
-        quiet = quiet_run.result()
-        blocked = blocked_run.result()
+    # run the quiet mixer and the blocker on each side at once
+    decks = {"quiet": write_deck(base / "quiet", {"blocker_amp": 0}, top)}
+    for suffix, offset in SIDES.items():
+        decks[f"blocked{suffix}"] = write_deck(base / f"blocked{suffix or '_above'}", {"blocker_offset": offset}, top)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = {name: pool.submit(simulate, deck, FIGURES + ([] if name == "quiet" else SWINGS)) for name, deck in decks.items()}
+        values = {name: run.result() for name, run in runs.items()}
 
-    # print the gain change and its shares
+    # print the quiet levels and each side
+    quiet = values["quiet"]
     print(f"gain_quiet_db = {quiet['gain_db']:.4f}")
-    print(f"gain_blocked_db = {blocked['gain_db']:.4f}")
     print(f"gm_quiet_ms = {quiet['gm_ms']:.4f}")
-    print(f"gm_blocked_ms = {blocked['gm_ms']:.4f}")
     print(f"supply_quiet_ma = {quiet['supply_ma']:.4f}")
-    print(f"supply_blocked_ma = {blocked['supply_ma']:.4f}")
     print(f"settling_quiet = {quiet['ratio']:.4f}")
-    print(f"settling_blocked = {blocked['ratio']:.4f}")
-    print(f"rf_blocker_mv = {blocked['rf_blocker_mv']:.3f}")
-    print(f"tia_blocker_mv = {blocked['tia_blocker_mv']:.4f}")
-    for name in SWINGS:
-        print(f"{name}_v = {blocked[name]:.4f}")
-    print(f"gm_change_db = {20 * math.log10(blocked['gm_ms'] / quiet['gm_ms']):.4f}")
-    print(f"core_change_db = {blocked['core_db'] - quiet['core_db']:.4f}")
-    print(f"tia_change_db = {blocked['tia_db'] - quiet['tia_db']:.4f}")
-    print(f"gain_change_db = {blocked['gain_db'] - quiet['gain_db']:.4f}")
+    for suffix in SIDES:
+        report(quiet, values[f"blocked{suffix}"], suffix)
 
 
 if __name__ == "__main__":

@@ -4,22 +4,6 @@ import blocker_bench
 from measure import MeasurementError
 
 
-def test_the_offset_comes_from_the_row(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_BLOCKER_OFFSET", "-5000000.0")
-    assert blocker_bench.blocker_offset() == -5e6
-
-
-def test_no_offset_keeps_the_deck_default(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_BLOCKER_OFFSET", raising=False)
-    assert blocker_bench.blocker_offset() is None
-
-
-def test_a_garbled_offset_fails(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_BLOCKER_OFFSET", "5MHz")
-    with pytest.raises(MeasurementError, match="not a number"):
-        blocker_bench.blocker_offset()
-
-
 def test_the_deck_takes_the_corner_and_the_row(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/corner/cells.spice")

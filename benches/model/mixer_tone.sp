@@ -13,13 +13,13 @@ set num_threads=1
 let core_wiring_ff = @c.xdut.xcore.cw0[capacitance] * 1e15
 print core_wiring_ff
 
-* integrate with trapezoids
-* The gain bench reads the same magnitudes within 0.05 dB with trapezoids at a wide truncation
-* tolerance as with Gear, in a third of the time.
-option method=trap trtol=20
+* integrate with trapezoids of at most 25 ps, as the function bench does
+* At trtol=20 with 50 ps steps the tone's level at fast_cold read 0.49 dB above the function
+* bench's, once the LO lines were shielded.
+option method=trap
 
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) i(vsupply)
-tran 50p 1.2u
+tran 1n 1.2u 0 25p
 
 * check the stop time
 let t_end = time[length(time)-1]
