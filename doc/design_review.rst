@@ -158,6 +158,51 @@ The cells and benches of the first landed circuit were reviewed in the same way,
      - scripts/settle.py checks the settled output band, the input-to-output ratio and the current of the bias, the Gm and each op-amp, and ``startup`` adds a force-and-release with the bias running. A wrong settled state counts as never settling.
      - ``startup`` settled in 1.14, 1.34, 1.44 and 1.07 us at tt, slow_cold, slow_hot and fast_cold on the schematic. The planted start-up fault (start-up device's drain left open) is a [[fault]] of signoff/quadmix.toml; the bias never starts at slow_cold, while at the other corners it starts without the start-up device, so the fault is caught at slow_cold.
 
+Review of the finished specification
+------------------------------------
+
+Once every row was built, the design was reviewed again: a clean-clone CI run, one fresh reviewer who ran benches of its own, and a study of the blocker row on scratch copies. The findings D1 to D6 and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - D1
+     - The blocker loss depends on its side: at slow_cold -1.44 dB with the blocker 5 MHz above the LO and -0.36 dB below it, with the same pair current swing and RF-node peak in both.
+     - serious
+     - The cause was found by ``make blocker_study``, which replaces the Gm, the op-amps or the TIAs' output common mode by stand-ins and reverses the windows (doc/blocker_study.csv, doc/failures.md). The TIAs' class-AB output stages turn the blocker's swing into common-mode current at twice its offset, where the op-amps' output common-mode impedance is 118 ohm per output, and the ripple reaches every switch through CF. No fix within the power and noise margins was found in three more attempts, so the row stays in signoff/pending. ``blocker`` now runs its quiet and blocked runs side by side, prints the blocker levels into the core and at the TIA inputs, and is judged below the LO as well (row ``blocker_desense_below``).
+     - ``make blocker_study`` at commit 09245a3 (doc/blocker_study.csv), gain change above and below the LO: transistors -1.38 and -0.31 dB, linear Gm -1.19 and +0.07 dB, linear op-amps with the real TIA's input impedance -0.85 and -0.68 dB, both linear -0.42 and -0.43 dB, windows reversed -1.61 and -0.40 dB, TIA output common mode held -0.96 and -0.73 dB. On both sides 1.16 mA of blocker current entered the core and 10.6 mV reached the TIA inputs, and the blocker alone left -43.8 and -34.4 dBc of the wanted level at the outputs. ``blocker`` in the clean-clone ``.ci/run`` of commit c5b6099: -1.42 dB above the LO, open after six recorded attempts (signoff/pending), and -0.41 dB below it, met.
+   * - D2
+     - The model shows a quarter of the transistors' blocker loss, because the gm block is fitted into a fixed 50 ohm load and the core's loss is a constant.
+     - serious
+     - The gm block is fitted into a resistor and a series capacitor per side that stand for the core's input impedance, read from the whole mixer's -30 dBm run at the same corner. For its blocker row, which sets model_blocker, the bench fits two core terms, one even and one odd in the blocker's side, to whole-mixer Gear runs at -15 dBm on each side, and compares the model with its own runs at -12 dBm (row ``model_blocker_agreement``, at most 0.3 dB at slow_cold). ``make two_tone`` compares the transistors' IIP3 with the model's at tt and slow_cold, and ``make plot_blocker`` draws transistor points at four levels beside the model's curve.
+     - ``model_blocker_agreement`` read 0.08 dB in the clean-clone ``.ci/run`` of commit c5b6099. The two-tone records (doc/two_tone.csv) read 6.24 dBm on the transistors against 6.90 dBm on the model at tt, within the 1 dB aimed at, and 3.43 dBm against -3.17 dBm at slow_cold with the core's blocker terms, not within it (4.81 dBm without them, which the model_iip3 row judges). The blocker curve reads -0.46, -0.86, -1.54 and -2.81 dB on the transistors at -18, -15, -12 and -9 dBm, against -0.43, -0.88, -1.74 and -3.63 dB on the model (runs of commit fafd1f9). The model's intercept stays in signoff/pending.
+   * - D3
+     - The I and Q windows overlap under mismatch at fast_cold (-1.64 ps at one of 20 seeds), partly because gate_in and gate_qp carried 80 fF of wiring against 62 to 64 fF for the other two lines.
+     - serious
+     - Every LO line of the drawn core runs between grounded shield lines 0.8 um away, with the line order reversed in the lower channel, so all four carry 64.1 to 64.4 fF. The buffer's first-stage NMOS went from 8.0 to 8.8 um to move the duty away from overlap. The row ``lo_window_gap_mismatch`` judges 20 seeds at fast_cold on the drawn buffers and core.
+     - In the clean-clone ``.ci/run`` of commit c5b6099 ``lo_window_gap_mismatch`` read a worst seed of 5.40 ps (seed 13, mean 9.12 ps, sigma 1.88 ps) at fast_cold, and ``lo_window_gap`` 18.94, 34.61, 33.71 and 11.35 ps at tt, slow_cold, slow_hot and fast_cold. DRC and LVS of the core passed in signoff/switch_core.toml, and the wiring loads come from its extraction at commit 16fcce7.
+   * - D4
+     - CI took 33 minutes 44 s, with ``blocker`` at 1421 s.
+     - moderate
+     - ``blocker`` is a command bench (scripts/blocker_bench.py) that runs its quiet and blocked runs side by side, both with Gear, so the bench takes as long as one run. Trapezoids in the quiet run would have read 0.08 dB more quiet gain at slow_cold. The ``model`` bench makes its five blocker runs only for its blocker row, so the planted degeneration fault, which reruns the model bench at every corner, does not repeat them. The README records the per-run times.
+     - Not met. The clean-clone ``.ci/run`` of commit c5b6099 took 44 minutes 52 s, and every 1 us Gear run of the whole mixer, ``function`` and ``noise`` took longer than ten minutes with more runs than cores (README, Simulation time). It stays in signoff/pending as deck_time.
+   * - D5
+     - At slow_cold both operating points of ``disabled`` fell back to a transient one.
+     - minor
+     - A 1 Tohm shunt at every node lets gmin stepping reach a true operating point. The deck checks that the LO-running current agrees between the two halves of its window and that a 5 ns transient from the parked point ends on the same current, each within 5% and 0.1 uA.
+     - ``disabled`` at slow_cold and fast_cold reached its operating point by gmin stepping, and read 0.12 and 1.35 uA with the LO running and 0.029 and 1.25 uA parked, with drifts of 0.048 and 0.057 uA in the running window and under 0.001 uA parked (scratch run of commit 9a88f05). In the clean-clone ``.ci/run`` of commit c5b6099 it read 1.39, 0.12, 1.90 and 1.35 uA at the four corners with both checks passed.
+   * - D6
+     - The noise deck's bias check added the whole mixer and the lone TIA, so a dead lone TIA would pass.
+     - minor
+     - The lone TIA and its bias run from a supply of their own, and the deck requires at least 2 mA from it with the output level between 0.2 and 0.5 V, as the TIA benches do.
+     - ``noise`` at tt read 2.83 mA for the lone TIA at an output level of 0.340 V (scratch run of commit 9a88f05). The clean-clone ``.ci/run`` of commit c5b6099 read 3.92 nV/rtHz with the check passed.
+
 Image-rejection budget
 ----------------------
 

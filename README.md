@@ -25,48 +25,49 @@ The LO buffers invert, so the gate clock of the I+ switches comes from lo_in, an
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit be86216, with an empty HOME, which ran `signoff run` on every configuration in signoff/. It ended SIGNOFF OPEN for signoff/quadmix.toml, whose only miss is the blocker row in signoff/pending, and SIGNOFF PASS for signoff/switch_core.toml and signoff/lo_buffer.toml. The source column says what each figure was simulated on. "Extracted" means the whole mixer with the drawn switch core and LO buffers extracted and the Gm, bias and TIAs as schematic. Every whole-mixer bench (gain, blocker, function, power, noise, disabled, startup, lo_windows, iq_mismatch and the whole-mixer runs of model) simulates the extracted core and buffers. "Model" means the real-number model in model/quadmix.sv, with coefficients from block runs at that corner.
+The figures below come from the clean-clone `.ci/run` of commit c5b6099, with an empty HOME, which ran `signoff run` on every configuration in signoff/. The source column says what each figure was simulated on. "Extracted" means the whole mixer with the drawn switch core and LO buffers extracted and the Gm, bias and TIAs as schematic. Every whole-mixer bench (gain, blocker, function, power, noise, disabled, startup, lo_windows, iq_mismatch and the whole-mixer runs of model) simulates the extracted core and buffers. "Model" means the real-number model in model/quadmix.sv, with coefficients from block runs at that corner.
+
+That run ended SIGNOFF FAIL for signoff/quadmix.toml, because model_gain_agreement read 0.54 dB at fast_cold. The model bench's own tone run at 300 kHz, with trapezoids at trtol=20, read the transistor gain 0.49 dB above the function bench's at fast_cold once the LO lines were shielded. It now integrates as the function bench does (doc/failures.md), and `signoff sim signoff/quadmix.toml model --corner fast_cold,tt` at commit 1b4bb6e read 0.04 dB at fast_cold and 0.06 dB at tt. The blocker bench now runs both sides from one quiet run, and `signoff sim signoff/quadmix.toml blocker --corner slow_cold` at the same commit read -1.42 dB above and -0.41 dB below the LO, as in CI. The slow corners were not rerun for the tone run's fix. Every other figure is that of the CI run, in which signoff/switch_core.toml and signoff/lo_buffer.toml ended SIGNOFF PASS and every planted fault was caught.
 
 | row | limit | source | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| conversion gain | 12 to 16 dB | extracted | 14.71 | 13.64 | 13.74 | 15.05 | met |
-| blocker desense | at least -1 dB | extracted | | -1.44 | | | open, three attempts |
-| image rejection, worst of 20 seeds | at least 30 dB | extracted | 39.5 | | | | met |
+| conversion gain | 12 to 16 dB | extracted | 14.58 | 13.71 | 13.62 | 15.05 | met |
+| blocker desense, 5 MHz above the LO | at least -1 dB | extracted | | -1.42 | | | open, six attempts |
+| image rejection, worst of 20 seeds | at least 30 dB | extracted | 39.7 | | | | met |
 | TIA bandwidth, 888 / 1210 ohm source | 0.9 to 1.8 MHz | schematic | 1.269 / 1.275 | 1.058 / 1.063 | 1.037 / 1.043 | 1.577 / 1.584 | met |
-| input-referred noise at 300 kHz (.noise estimate) | at most 4.0 nV/rtHz | extracted | 3.91 | | | | met |
-| power | at most 18 mW | extracted | 17.00 | | | | met |
-| function gain at 300 kHz offset | 12 to 16 dB | extracted | 14.50 | | | | met |
-| function sideband ratio | at least 30 dB | extracted | 53.3 | 56.5 | 73.3 | 47.0 | met |
+| input-referred noise at 300 kHz (.noise estimate) | at most 4.0 nV/rtHz | extracted | 3.92 | | | | met |
+| power | at most 18 mW | extracted | 16.96 | | | | met |
+| function gain at 300 kHz offset | 12 to 16 dB | extracted | 14.48 | | | | met |
+| function sideband ratio | at least 30 dB | extracted | 48.7 | 49.8 | 57.0 | 55.8 | met |
 | TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | schematic | 77.4 / 75.6 | 80.3 / 78.5 | 80.0 / 77.9 | 74.7 / 73.2 | met |
 | TIA common-mode phase margin | at least 45 deg | schematic | 70.9 | 72.3 | 78.1 | 69.2 | met |
-| bias start-up | at most 20 us | extracted | 1.31 | 1.58 | 1.71 | 1.17 | met |
-| model gain agreement at 300 kHz | at most 0.5 dB | model against extracted | 0.07 | 0.05 | 0.09 | 0.07 | met |
-| model IIP3 | at least -4 dBm | model | 6.99 | 4.83 | 7.09 | 7.08 | met |
+| bias start-up | at most 20 us | extracted | 1.32 | 1.59 | 1.71 | 1.17 | met |
+| model gain agreement at 300 kHz | at most 0.5 dB | model against extracted | 0.02, then 0.06 | 0.15 | 0.10 | 0.54, then 0.04 | met after the tone run's fix |
+| model IIP3 | at least -4 dBm | model | 6.90 | 4.81 | 6.36 | 7.12 | met |
 
 The design adds rows of its own, in the same configuration and in the drawn blocks' configurations:
 
 | row | limit | source | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
+| blocker desense, 5 MHz below the LO | at least -1 dB | extracted | | -0.41 | | | met |
+| model's blocker loss against the transistors', -12 dBm above and below the LO, worse side | at most 0.3 dB | model against extracted | | 0.08 | | | met |
 | LO window gap | at least 0 ps | extracted | 18.94 | 34.61 | 33.71 | 11.35 | met |
 | LO window gap, worst of 20 seeds | at least 0 ps | extracted | | | | 5.40 | met |
-| disabled supply, LO running | at most 10 uA | extracted | 1.38 | 0.16 | 1.89 | 1.35 | met |
+| disabled supply, LO running | at most 10 uA | extracted | 1.39 | 0.12 | 1.90 | 1.35 | met |
 | TIA in-band level fall | at most 5 mV | schematic | | 0 | | | met |
-| model's cubic fit against the gm block's own IIP3 | at most 1 dB | model against schematic | 0.16 | 0.13 | 0.19 | 0.16 | met |
-| model's blocker loss against the transistors', -12 dBm above and below the LO, worse side | at most 0.3 dB | model against extracted | | 0.19 | | | met |
+| model's cubic fit against the gm block's own IIP3 | at most 1 dB | model against schematic | 0.18 | 0.14 | 0.20 | 0.15 | met |
 | path resistance (signoff/switch_core.toml) | at most 70 ohm | drawn core | 38.7 | 64.7 | 66.7 | 28.0 | met |
 | window gap, schematic core as load (signoff/lo_buffer.toml) | at least 0 ps | drawn buffer | 21.45 | 40.86 | 39.20 | 11.85 | met |
 
-The three LO window rows and the path resistance come from runs of commit 5da277e, after the LO lines were shielded and the buffers' first stage was re-centred (doc/failures.md). The two LO window rows on the drawn buffers and core come from `signoff sim signoff/quadmix.toml lo_windows --corner tt,slow_cold,slow_hot,fast_cold -j 2 --out build/lo_corners` and `signoff sim signoff/quadmix.toml lo_windows --corner fast_cold --samples 20 -j 3 --out build/lo_mismatch`, and the drawn blocks' rows from `signoff run` on their configurations, which ended SIGNOFF PASS. The other rows were not rerun for that change. Spot runs of `gain` at slow_cold and slow_hot and of `power` at tt, at the same commit, read 13.71 dB, 13.62 dB and 16.96 mW.
-
 The drawn buffer reads wider gaps with the schematic core as its load, because that core has none of the LO lines' wiring capacitance. The row on the drawn buffers and core together is the one that holds for the product.
 
-The gm block is now fitted into a stand-in of the core's input impedance, and the core's conversion has blocker terms fitted from whole-mixer runs at -15 dBm (doc/datasheet.md, Model). The row on the model's blocker loss comes from `signoff sim signoff/quadmix.toml model --corner slow_cold` at commit fafd1f9, which read at slow_cold a gain difference of 0.15 dB, an IIP3 of -3.17 dBm and a cubic fit within 0.14 dB. The other model figures in the table are still those of commit be86216.
+The blocker row is the one binding row not met. At slow_cold the blocker above the LO costs 1.42 dB and the one below it 0.41 dB, with the same blocker current into the core (1.16 mA) and the same blocker level at the TIA inputs (10.6 mV) on both sides. `make blocker_study` traced the difference to the TIAs' output common mode, which the class-AB stages move at twice the blocker offset (doc/failures.md and doc/blocker_study.csv). Six recorded attempts are listed in signoff/pending, which gives the best figure.
 
-The blocker row splits at slow_cold into -1.07 dB in the Gm's current into the core, -0.38 dB in the core's conversion and 0.00 dB in the TIA. The model IIP3 stretch row (0 dBm) is met at every corner. The noise stretch row (3.0 nV/rtHz) is not: it reads 3.91 (RF part 3.07, baseband part 2.43). The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis, and its RF part is referred by the current that each source drives into the TIA inputs. In a run without mismatch the function sideband ratio moves with the integration method (from 36.6 to 56.5 dB at slow_cold, doc/failures.md), so it shows the quadrature order with margin rather than the circuit's own image. The image from mismatch is the image-rejection row. The crossed corners are in doc/corners.md, and doc/datasheet.md gives the block's ports, operating conditions, main curves and the model's coefficients.
+The model IIP3 stretch row (0 dBm) is met at every corner. The model_iip3 and model_gain_agreement rows judge the model without the core's blocker terms, which the model bench fits only in its run for the blocker agreement row, and with them the model reads -3.17 dBm at slow_cold against 3.43 dBm from a transistor two-tone record (doc/two_tone.csv, signoff/pending). The noise stretch row (3.0 nV/rtHz) is not met: it reads 3.92 (RF part 3.07, baseband part 2.43). The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis, and its RF part is referred by the current that each source drives into the TIA inputs. In a run without mismatch the function sideband ratio moves with the integration method (from 36.6 to 56.5 dB at slow_cold, doc/failures.md), so it shows the quadrature order with margin rather than the circuit's own image. The image from mismatch is the image-rejection row. The crossed corners are in doc/corners.md, and doc/datasheet.md gives the block's ports, operating conditions, main curves and the model's coefficients.
 
 The block contains no logic, so no logic bench, reset test or OpenROAD flow applies.
 
-Three faults are planted in copies of the project, each a patch in tests/faults/ whose first lines say it is a deliberate test bug. `signoff run` applies each and checks that its row fails. The start-up device left unconnected fails bias_startup. The Gm's degeneration shorted, by tying the input pair's sources to vss, fails model_iip3. In the clean-clone run above the model then read -7.62 dBm at tt, -6.26 dBm at slow_hot and -8.11 dBm at fast_cold. At slow_cold it read 4.83 dBm, because the gm block without degeneration is no longer cubic there: its own intercept at -25 dBm was -8.57 dBm and the fit missed it by 13.4 dB, which the gm_fit_agreement row would refuse. The transistor gain at 300 kHz fell from 14.51 to 7.52 dB at tt. Two LO gates swapped in the drawn core fail LVS in signoff/switch_core.toml.
+Three faults are planted in copies of the project, each a patch in tests/faults/ whose first lines say it is a deliberate test bug. `signoff run` applies each and checks that its row fails. The start-up device left unconnected fails bias_startup. The Gm's degeneration shorted, by tying the input pair's sources to vss, fails model_iip3. In the clean-clone run of commit be86216 the model then read -7.62 dBm at tt, -6.26 dBm at slow_hot and -8.11 dBm at fast_cold. At slow_cold it read 4.83 dBm, because the gm block without degeneration is no longer cubic there: its own intercept at -25 dBm was -8.57 dBm and the fit missed it by 13.4 dB, which the gm_fit_agreement row would refuse. The transistor gain at 300 kHz fell from 14.51 to 7.52 dB at tt. Two LO gates swapped in the drawn core fail LVS in signoff/switch_core.toml.
 
 ## Layout
 
@@ -136,25 +137,24 @@ Every bench except `model` and `blocker` is a plain ngspice deck in benches/. Th
 
 ## Simulation time
 
-A whole-mixer transient costs about 1.5 to 2.5 ms per Newton iteration, most of it in the PSP model. The long decks therefore keep their records short and choose their integration by what they measure. `gain` and `blocker` extrapolate each level to its settled value from three window means, so they need not wait out the TIA's settling. `function` fits the TIA's settling tail with its tone. `gain`, `noise` and `power` read magnitudes only and integrate with trapezoids at a wide truncation tolerance, a third of Gear's Newton iterations. `function` takes trapezoids with steps of at most 25 ps, which keep the I and Q windows in step. `blocker` keeps Gear, because trapezoids rang under the blocker. doc/failures.md gives the comparisons with Gear behind each choice. The `model` bench writes seven decks at each corner: three whole-mixer transients, of which the large in-band level waits for the small one, run side by side with the three short gm block runs and the TIA's .ac, which share one worker. The clean-clone run of commit be86216 took these times, read from each run's log:
+A whole-mixer transient costs about 1.5 to 2.5 ms per Newton iteration, most of it in the PSP model. The long decks therefore keep their records short and choose their integration by what they measure. `gain` and `blocker` extrapolate each level to its settled value from three window means, so they need not wait out the TIA's settling. `function` fits the TIA's settling tail with its tone. `gain`, `noise` and `power` read magnitudes only and integrate with trapezoids at a wide truncation tolerance, a third of Gear's Newton iterations. `function` and the model bench's tone run take trapezoids with steps of at most 25 ps, which keep the I and Q windows in step. Every run of benches/blocker.sp keeps Gear, because trapezoids rang under the blocker and read 0.08 dB more gain in the quiet run. doc/failures.md gives the comparisons with Gear behind each choice. `blocker` runs its quiet run and the blocker on each side at once, and the `model` bench runs its whole-mixer and block runs at once, so each bench lasts about as long as its longest run.
+
+The clean-clone run of commit c5b6099 took these times, read from each run's log, with every core busy and more runs than cores:
 
 | deck | simulated time | integration | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| gain | 1.0 us | trapezoids, trtol 20 | 160 s | 153 s | 137 s | 185 s |
-| function | 1.3 us | trapezoids, 25 ps steps | 507 s | 358 s | 311 s | 414 s |
-| blocker | 2 x 1.0 us | Gear | | 929 s | | |
-| noise | 1.5 us, the held .noise and the offset sweep | trapezoids, trtol 20 | 482 s | | | |
-| power | 0.5 us | trapezoids, trtol 20 | 153 s | | | |
-| model, small in-band level | 0.7 us | trapezoids, trtol 20 | 208 s | 189 s | 178 s | 217 s |
-| model, large in-band level | 0.7 us | trapezoids, trtol 20 | 137 s | 138 s | 137 s | 155 s |
-| model, tone at 300 kHz | 1.2 us | trapezoids, trtol 20 | 319 s | 279 s | 268 s | 331 s |
-| model, gm block, each of three levels | 0.3 us | Gear, 20 ps steps | 17 to 24 s | 19 to 25 s | 19 to 28 s | 22 to 26 s |
-| model, -40 dBm tone without a blocker | 1.0 us | trapezoids, trtol 20 | | 201 s | | |
-| model, -15 and -12 dBm blocker above and below the LO, each of four | 1.0 us | Gear | | 531 to 850 s | | |
+| gain | 1.0 us | trapezoids, trtol 20 | 330 s | 299 s | 276 s | 363 s |
+| function | 1.3 us | trapezoids, 25 ps steps | 886 s | 703 s | 622 s | 810 s |
+| blocker, quiet and each side | 1.0 us | Gear | | 795 to 1069 s | | |
+| noise | 1.5 us, the held .noise and the offset sweep | trapezoids, trtol 20 | 817 s | | | |
+| power | 0.5 us | trapezoids, trtol 20 | 224 s | | | |
+| model, small in-band level | 0.7 us | trapezoids, trtol 20 | 326 s | 269 s | 281 s | 355 s |
+| model, large in-band level | 0.7 us | trapezoids, trtol 20 | 292 s | 287 s | 276 s | 270 s |
+| model, tone at 300 kHz | 1.2 us | trapezoids, trtol 20 | 540 s | 497 s | 499 s | 566 s |
+| model, gm block, each of three levels | 0.3 us | Gear, 20 ps steps | 29 to 35 s | 31 to 33 s | 30 to 33 s | 29 to 32 s |
+| model, blocker row, quiet and -15 and -12 dBm on each side | 1.0 us | Gear | | 756 to 803 s | | |
 
-These times are with every core busy, and most runs took 1.3 to 2.5 times as long as in the run of commit 4910540 before the model bench was added (gain 121 to 152 s, function 269 to 368 s, blocker 708 s, noise 299 s, power 62 s). Every other deck takes a minute or less. `blocker` alone runs longer than ten minutes, so it carries `minutes = 60` in signoff/quadmix.toml and stays in signoff/pending as deck_time. The clean-clone `.ci/run` with an empty HOME took 21 minutes 46 s of wall time on 8 cores (140 CPU-minutes), against 13 minutes 40 s (68 CPU-minutes) before the model bench and its planted fault, which reruns the model bench at every corner, were added. The clean-clone run of commit 0b5ebff read the same figure for every row and took 19 minutes 53 s (123 CPU-minutes), with 816 s for `blocker`.
-
-The model bench's blocker runs at slow_cold add four Gear runs and a quiet run, 62 CPU-minutes in all with the bench's other runs (11 before). The slow_cold times in the two new rows come from the `rusage` line of each run's log in a run of commit fafd1f9 with three workers on a machine that other simulations kept busy, where the whole bench took 23 minutes. In CI, where each run has a worker of its own, the bench lasts about as long as its longest Gear run, and the planted degeneration fault, which reruns the bench at every corner, repeats these runs. The bench carries `minutes = 60` for them.
+Every other deck took a minute or less. The whole `.ci/run` took 44 minutes 52 s of wall time on 8 cores, of which the planted faults took 440 s. That is over the 30 minutes aimed at, and every Gear run of the whole mixer, `function` and `noise` took longer than ten minutes under that load, so signoff/pending lists both as deck_time. The runs of the blocker bench and of the model's blocker row alone add nine 1 us Gear runs at slow_cold. The tone run now takes 25 ps steps and the blocker bench shares one quiet run between its sides, both after this run, so the next run's times will differ.
 
 ## Documents
 

@@ -155,4 +155,10 @@ Fix: the gm block is fitted into a resistor and capacitor that stand for the cor
 
 With the core's blocker terms fitted at slow_cold, the `model` bench at commit fafd1f9 read a model IIP3 of -3.17 dBm, where the model without them read 4.83 dBm and the gm block alone in the core's stand-in reads 4.96 dBm. A 3.7 us two-tone record of the transistors at slow_cold, tones at -20 dBm each, read 3.43 dBm, with the product 27.5 dB above the numerical floor at 700 kHz (`MODEL_BENCH_WORKERS=1 signoff sim studies/by_hand.toml two_tone --corner slow_cold`). The terms are memoryless, so the term that costs 0.5 to 1.4 dB under a -12 dBm blocker also makes a third-order product of two tones 5 MHz apart. The transistors lose more gain under a blocker than a memoryless stage with their own intercept would, so part of their loss needs a mechanism with memory, for example a level that follows the blocker's mean power more slowly than the tones' 5 MHz beat.
 
-Not fixed. The model still meets the model_iip3 row at slow_cold (at least -4 dBm), and misses its stretch row (0 dBm) there. A fix needs a time constant for the core's terms, fitted from a run that sees the tones' beat, such as `make two_tone`.
+Not fixed. The bench fits the core's terms only in its run for the blocker row, so the model_iip3 row is judged on the model without them (4.81 dBm at slow_cold, 1.4 dB above the transistors), and the model with them would still meet that row (at least -4 dBm) but miss its stretch row (0 dBm). The blocker study points at the mechanism with memory: the TIAs' output common mode moving at twice the blocker offset (the entry above). A fix needs a time constant for the core's terms, fitted from a run that sees the tones' beat, such as `make two_tone`.
+
+## The model bench's tone run drifted at fast_cold
+
+In the clean-clone run of commit c5b6099 the model_gain_agreement row read 0.54 dB at fast_cold, against at most 0.5 dB, after the LO lines were shielded and the buffers' first stage re-centred. The model bench's tone run at 300 kHz, with trapezoids at trtol=20 and 50 ps steps, read the transistor gain as 15.46 dB, while the function bench, with trapezoids of at most 25 ps, read 14.96 dB for the same tone, and the model 14.92 dB. The wide tolerance let the I and Q windows drift, as it had in the function bench before (the entry on trapezoidal integration above).
+
+Fix: the tone run takes trapezoids at the default tolerance with steps of at most 25 ps, as the function bench does. `signoff sim signoff/quadmix.toml model --corner fast_cold,tt` at commit 1b4bb6e read a transistor gain of 14.96 dB at fast_cold and 14.48 dB at tt, and gain errors of 0.04 and 0.06 dB.
