@@ -159,8 +159,10 @@ Every other deck took a minute or less. The whole `.ci/run` took 44 minutes 52 s
 ## Documents
 
 - doc/datasheet.md: the block's ports, operating conditions, results per corner, LO requirements, main curves and the model.
-- doc/design_review.rst: the review of the plan and of the first cut, its findings and the runs that cover them.
+- doc/design_review.rst: the reviews of the plan, of the first cut and of the finished specification, their findings and the runs that cover them.
 - doc/corners.md: the crossed corners and what each block read there.
 - doc/porting.md: what changed from the 0.18 um, 1.8 V design and why.
 - doc/failures.md: design failures met on the way, with their causes and fixes.
+- doc/blocker_study.csv: the blocker side study's gain changes and blocker levels, written by `make blocker_study`.
+- doc/two_tone.csv: the transistors' two-tone IIP3 against the model's, written by `make two_tone`.
 - signoff/pending: every row, cell and fault not met or not built yet, with its reason and best figure.
