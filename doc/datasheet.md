@@ -191,6 +191,15 @@ The Gm's own cubic gives -0.18 dB at -15 dBm and -0.37 dB at -12 dBm on either s
 
 scripts/model_sweep.py runs longer records on the coefficients that a bench run wrote, and `make plot_blocker` writes them into doc/model_sweep.csv. The blocker sweeps, on each side of the LO, are the curves in the plot above. The two-tone sweep has tones at 5.3 and 10.3 MHz from -40 to -10 dBm each.
 
+`make two_tone` holds the model's IIP3 to 3.7 us two-tone records of the transistors, tones at -20 dBm each 5.3 and 10.3 MHz above the LO, and writes doc/two_tone.csv. The runs behind the table below were made one corner at a time, with the `two_tone` study bench and the `model` bench (tt at commit 21cadac, slow_cold at commit fafd1f9).
+
+| corner | transistors, dBm | model, dBm | product above the floor at 700 kHz, dB |
+|---|---|---|---|
+| tt | 6.24 | 6.90 | 20.6 |
+| slow_cold | 3.43 | -3.17 | 27.4 |
+
+At tt, where the core keeps a constant conversion, the model reads 0.66 dB above the transistors.
+
 Note the model's limits. The core's terms are memoryless, so the same terms that carry the blocker loss also make third-order products, and at slow_cold the model's IIP3 falls from 4.83 dBm to -3.17 dBm, while the transistors read 3.43 dBm in a two-tone run at slow_cold (doc/two_tone.csv and doc/failures.md). The transistors lose more gain under a blocker than their intercept implies, which points to a mechanism with memory that the model does not have. The odd term is linear in the blocker's offset, so it holds near 5 MHz only. At corners other than slow_cold the core's conversion is constant. The model has no noise, no I/Q mismatch and no LO path.
 
 You can run the bench at one corner with `make bench BENCH=model CORNER=slow_cold`, and `scripts/model_sweep.py` runs longer records on the coefficients that it wrote.
