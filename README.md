@@ -27,7 +27,7 @@ The LO buffers invert, so the gate clock of the I+ switches comes from lo_in, an
 
 The figures below come from the clean-clone `.ci/run` of commit c5b6099, with an empty HOME, which ran `signoff run` on every configuration in signoff/. The source column says what each figure was simulated on. "Extracted" means the whole mixer with the drawn switch core and LO buffers extracted and the Gm, bias and TIAs as schematic. Every whole-mixer bench (gain, blocker, function, power, noise, disabled, startup, lo_windows, iq_mismatch and the whole-mixer runs of model) simulates the extracted core and buffers. "Model" means the real-number model in model/quadmix.sv, with coefficients from block runs at that corner.
 
-That run ended SIGNOFF FAIL for signoff/quadmix.toml, because model_gain_agreement read 0.54 dB at fast_cold. The model bench's own tone run at 300 kHz, with trapezoids at trtol=20, read the transistor gain 0.49 dB above the function bench's at fast_cold once the LO lines were shielded. It now integrates as the function bench does (doc/failures.md), and `signoff sim signoff/quadmix.toml model --corner fast_cold,tt` at commit 1b4bb6e read 0.04 dB at fast_cold and 0.06 dB at tt. The blocker bench now runs both sides from one quiet run, and `signoff sim signoff/quadmix.toml blocker --corner slow_cold` at the same commit read -1.42 dB above and -0.41 dB below the LO, as in CI. The slow corners were not rerun for the tone run's fix. Every other figure is that of the CI run, in which signoff/switch_core.toml and signoff/lo_buffer.toml ended SIGNOFF PASS and every planted fault was caught.
+That run ended SIGNOFF FAIL for signoff/quadmix.toml, because model_gain_agreement read 0.54 dB at fast_cold. The model bench's own tone run at 300 kHz, with trapezoids at trtol=20, read the transistor gain 0.49 dB above the function bench's at fast_cold once the LO lines were shielded. It now integrates as the function bench does (doc/failures.md), and `signoff sim signoff/quadmix.toml model --corner fast_cold,tt` at commit 1b4bb6e read 0.04 dB at fast_cold and 0.06 dB at tt. The blocker bench now runs both sides from one quiet run, and `signoff sim signoff/quadmix.toml blocker --corner slow_cold` at the same commit read -1.42 dB above and -0.41 dB below the LO, as in CI. At the slow corners the same bench, run at commit 82d55e6 without the blocker row, read 0.04 dB at slow_cold and 0.12 dB at slow_hot, with the model IIP3 at 4.81 and 6.38 dBm. Every other figure is that of the CI run, in which signoff/switch_core.toml and signoff/lo_buffer.toml ended SIGNOFF PASS and every planted fault was caught.
 
 | row | limit | source | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ That run ended SIGNOFF FAIL for signoff/quadmix.toml, because model_gain_agreeme
 | TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | schematic | 77.4 / 75.6 | 80.3 / 78.5 | 80.0 / 77.9 | 74.7 / 73.2 | met |
 | TIA common-mode phase margin | at least 45 deg | schematic | 70.9 | 72.3 | 78.1 | 69.2 | met |
 | bias start-up | at most 20 us | extracted | 1.32 | 1.59 | 1.71 | 1.17 | met |
-| model gain agreement at 300 kHz | at most 0.5 dB | model against extracted | 0.02, then 0.06 | 0.15 | 0.10 | 0.54, then 0.04 | met after the tone run's fix |
+| model gain agreement at 300 kHz | at most 0.5 dB | model against extracted | 0.02, then 0.06 | 0.15, then 0.04 | 0.10, then 0.12 | 0.54, then 0.04 | met after the tone run's fix |
 | model IIP3 | at least -4 dBm | model | 6.90 | 4.81 | 6.36 | 7.12 | met |
 
 The design adds rows of its own, in the same configuration and in the drawn blocks' configurations:

@@ -59,7 +59,7 @@ Each buffer inverts, so the I+ switches are clocked from lo_in, and so on for ea
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit c5b6099, which ran `signoff run` on every configuration in signoff/, except the model's gain agreement at tt and fast_cold after the tone run's fix, which comes from `signoff sim signoff/quadmix.toml model --corner fast_cold,tt` at commit 1b4bb6e. The source column says what was simulated. "Extracted" is the whole mixer with the drawn switch core and LO buffers extracted, and the Gm, bias and TIAs as schematic with estimated wire loads. "Model" is model/quadmix.sv with coefficients from block runs at the same corner.
+Every figure below comes from the clean-clone `.ci/run` of commit c5b6099, which ran `signoff run` on every configuration in signoff/, except the model's gain agreement after the tone run's fix, which comes from `signoff sim signoff/quadmix.toml model` at tt and fast_cold at commit 1b4bb6e and at slow_cold and slow_hot at commit 82d55e6. The source column says what was simulated. "Extracted" is the whole mixer with the drawn switch core and LO buffers extracted, and the Gm, bias and TIAs as schematic with estimated wire loads. "Model" is model/quadmix.sv with coefficients from block runs at the same corner.
 
 | row | limit | source | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit c5b6099, which
 | TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | schematic | 77.4 / 75.6 | 80.3 / 78.5 | 80.0 / 77.9 | 74.7 / 73.2 | met |
 | TIA common-mode phase margin | at least 45 deg | schematic | 70.9 | 72.3 | 78.1 | 69.2 | met |
 | bias start-up | at most 20 us | extracted | 1.32 | 1.59 | 1.71 | 1.17 | met |
-| model gain against the transistors at 300 kHz | at most 0.5 dB | model against extracted | 0.06 | 0.15 | 0.10 | 0.04 | met |
+| model gain against the transistors at 300 kHz | at most 0.5 dB | model against extracted | 0.06 | 0.04 | 0.12 | 0.04 | met |
 | model IIP3, tones at 5.3 and 10.3 MHz | at least -4 dBm | model | 6.90 | 4.81 | 6.36 | 7.12 | met |
 | model IIP3, stretch | at least 0 dBm | model | 6.90 | 4.81 | 6.36 | 7.12 | met |
 | noise, stretch | at most 3.0 nV/rtHz | extracted | 3.92 | | | | not met |
