@@ -2,11 +2,11 @@
 
 import concurrent.futures
 import math
-import os
 import sys
 
-from measure import MeasurementError, run_folder
-from model_bench import ROOT, environment, log, simulate, top_level
+import model_bench
+from measure import MeasurementError
+from model_bench import ROOT, environment, run_base, simulate, wait_for
 
 BLOCKER_OFFSET_HZ = 5e6
 FIGURES = ["gain_db", "gm_ms", "core_db", "tia_db", "supply_ma", "rf_blocker_mv", "tia_blocker_mv", "ratio"]
@@ -47,11 +47,8 @@ def report(quiet, blocked, suffix):
 
 
 def main():
-    folder = run_folder()
-    base = folder / "runs"
-    base.mkdir(parents=True, exist_ok=True)
-    top = top_level(base)
-    log(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, runs in {base}")
+    model_bench.LOG_NAME = "blocker"
+    _, base, top = run_base()
 
     # run the quiet mixer and the blocker on each side at once
     decks = {"quiet": write_deck(base / "quiet", {"blocker_amp": 0}, top)}
@@ -59,6 +56,7 @@ def main():
         decks[f"blocked{suffix}"] = write_deck(base / f"blocked{suffix or '_above'}", {"blocker_offset": offset}, top)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
         runs = {name: pool.submit(simulate, deck, FIGURES + ([] if name == "quiet" else SWINGS)) for name, deck in decks.items()}
+        wait_for(runs.values())
         values = {name: run.result() for name, run in runs.items()}
 
     # print the quiet levels and each side

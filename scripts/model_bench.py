@@ -89,6 +89,28 @@ def top_level(folder):
     return path
 
 
+def run_base():
+    """The run folder, its runs folder and the top-level subcircuits, announced on a progress line."""
+    folder = run_folder()
+    base = folder / "runs"
+    base.mkdir(parents=True, exist_ok=True)
+    top = top_level(base)
+    log(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, runs in {base}")
+    return folder, base, top
+
+
+def wait_for(jobs):
+    """Wait for every job, and fail with all of their errors at once."""
+    failures = []
+    for job in jobs:
+        try:
+            job.result()
+        except (MeasurementError, OSError) as error:
+            failures.append(str(error))
+    if failures:
+        raise MeasurementError("; ".join(failures))
+
+
 def write_deck(folder, template, parts, parameters, top):
     """A run folder with the template deck behind the corner's header, the cells and the bench parts."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -340,11 +362,7 @@ def fit_limit(model, coefficients, amplitude, target):
 
 
 def main():
-    folder = run_folder()
-    base = folder / "runs"
-    base.mkdir(parents=True, exist_ok=True)
-    top = top_level(base)
-    log(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, runs in {base}")
+    folder, base, top = run_base()
 
     # run the blocks and the whole mixer
     # Every run has a worker of its own unless MODEL_BENCH_WORKERS caps them. The long Gear runs
@@ -374,14 +392,7 @@ def main():
             return gm_runs(base, top, small.result()[2]), tia_run(base, top)
 
         block = pool.submit(blocks)
-        failures = []
-        for job in list(futures.values()) + [small, large, compare, block]:
-            try:
-                job.result()
-            except (MeasurementError, OSError) as error:
-                failures.append(str(error))
-        if failures:
-            raise MeasurementError("; ".join(failures))
+        wait_for(list(futures.values()) + [small, large, compare, block])
     (small_amplitude, small_level, core_input), (large_amplitude, large_level, _) = small.result(), large.result()
     compare_amplitude, transistor_gain = compare.result()
     gm_levels, (tia_gain, tia_pole, tia_fit_error) = block.result()

@@ -12,7 +12,7 @@ import model_bench
 import model_fit
 from measure import MeasurementError, period_means, read_columns, run_folder, tones_fit
 from model_bench import (BLOCKER_OFFSET_HZ, LO_HZ, PRODUCT_OFFSET_HZ, TWO_TONE_OFFSETS_HZ, blocker_run, change_db, log,
-                         simulate, tone_run, top_level, write_deck)
+                         run_base, simulate, tone_run, wait_for, write_deck)
 
 # two-tone record
 # The fit window starts once the TIA has settled from the tones' start and holds just over one
@@ -104,14 +104,7 @@ def blocker_levels(arguments, base, top):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers(len(levels) + 1)) as pool:
         runs = {level: pool.submit(blocker_run, base, top, f"{-level:g}dbm_above", level, BLOCKER_OFFSET_HZ) for level in levels}
         quiet = pool.submit(blocker_run, base, top, "quiet", None, BLOCKER_OFFSET_HZ)
-        failures = []
-        for job in list(runs.values()) + [quiet]:
-            try:
-                job.result()
-            except (MeasurementError, OSError) as error:
-                failures.append(str(error))
-        if failures:
-            raise MeasurementError("; ".join(failures))
+        wait_for(list(runs.values()) + [quiet])
 
     # print each level's gain change and keep the table for the plot
     quiet_gain = quiet.result()[1]
@@ -132,10 +125,7 @@ def main(argv=None):
     blocker.add_argument("--levels", default="-18,-15,-12,-9", help="blocker levels in dBm, with commas between them")
     arguments = parser.parse_args(argv)
     model_bench.LOG_NAME = "transistor_records"
-    base = run_folder() / "runs"
-    base.mkdir(parents=True, exist_ok=True)
-    top = top_level(base)
-    log(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, runs in {base}")
+    _, base, top = run_base()
     {"two_tone": two_tone, "blocker": blocker_levels}[arguments.record](arguments, base, top)
 
 
