@@ -78,33 +78,35 @@ XPsupply cmfb_supply enable_n vdd vdd sg13_lv_pmos w=4u l=0.13u ; 500 ohm agains
 XRen enable_n vdd vss rppd w=0.5u l=1940u b=0 ; 1 Mohm, 1 uA when enabled
 XNen enable_n nbias vss vss sg13_lv_nmos w=2u l=1u ; 10 uA, pulls the switch gate low
 
-* output sense dividers
-XRlo_p out_p sense_p vss rppd w=0.5u l=78u b=0 ; 40 kohm, halves the way to vdd
-XRhi_p sense_p cmfb_supply vss rppd w=0.5u l=78u b=0 ; 40 kohm
-XRlo_n out_n sense_n vss rppd w=0.5u l=78u b=0 ; 40 kohm
-XRhi_n sense_n cmfb_supply vss rppd w=0.5u l=78u b=0 ; 40 kohm
-XClo_p out_p sense_p cap_cmim w=12u l=12u ; 0.2 pF keeps the divider flat
-XChi_p sense_p cmfb_supply cap_cmim w=12u l=12u ; 0.2 pF
-XClo_n out_n sense_n cap_cmim w=12u l=12u ; 0.2 pF
-XChi_n sense_n cmfb_supply cap_cmim w=12u l=12u ; 0.2 pF
+* output sense divider
+* Both outputs meet at one divider node, so the sense device sees their mean and none of the
+* differential swing. With a divider node and a sense device for each output, the exponential
+* law of the sense pair turned a blocker's differential swing into a false common mode at twice
+* its offset, 11 mV at the outputs under a -12 dBm blocker at slow_cold.
+XRlo_p out_p sense vss rppd w=0.5u l=78u b=0 ; 40 kohm, with XRlo_n the mean of the outputs
+XRlo_n out_n sense vss rppd w=0.5u l=78u b=0 ; 40 kohm
+XRhi_p sense cmfb_supply vss rppd w=0.5u l=78u b=0 ; 40 kohm, halves the way to vdd
+XRhi_n sense cmfb_supply vss rppd w=0.5u l=78u b=0 ; 40 kohm
+XClo_p out_p sense cap_cmim w=12u l=12u ; 0.2 pF keeps the divider flat
+XClo_n out_n sense cap_cmim w=12u l=12u ; 0.2 pF
+XChi_p sense cmfb_supply cap_cmim w=12u l=12u ; 0.2 pF
+XChi_n sense cmfb_supply cap_cmim w=12u l=12u ; 0.2 pF
 
-* reference divider, a replica of the sense dividers
+* reference divider, a replica of the sense divider
 XRbot ref_tap vss vss rppd w=1u l=65.5u b=0 ; ref_tap at 0.3 of the supply
-XRlo_ref_p ref_tap ref_p vss rppd w=0.5u l=78u b=0 ; as XRlo_p
-XRhi_ref_p ref_p cmfb_supply vss rppd w=0.5u l=78u b=0 ; as XRhi_p
-XRlo_ref_n ref_tap ref_n vss rppd w=0.5u l=78u b=0 ; as XRlo_n
-XRhi_ref_n ref_n cmfb_supply vss rppd w=0.5u l=78u b=0 ; as XRhi_n
-XClo_ref_p ref_tap ref_p cap_cmim w=12u l=12u ; as XClo_p
-XChi_ref_p ref_p cmfb_supply cap_cmim w=12u l=12u ; as XChi_p
-XClo_ref_n ref_tap ref_n cap_cmim w=12u l=12u ; as XClo_n
-XChi_ref_n ref_n cmfb_supply cap_cmim w=12u l=12u ; as XChi_n
+XRlo_ref_p ref_tap ref vss rppd w=0.5u l=78u b=0 ; as XRlo_p
+XRlo_ref_n ref_tap ref vss rppd w=0.5u l=78u b=0 ; as XRlo_n
+XRhi_ref_p ref cmfb_supply vss rppd w=0.5u l=78u b=0 ; as XRhi_p
+XRhi_ref_n ref cmfb_supply vss rppd w=0.5u l=78u b=0 ; as XRhi_n
+XClo_ref_p ref_tap ref cap_cmim w=12u l=12u ; as XClo_p
+XClo_ref_n ref_tap ref cap_cmim w=12u l=12u ; as XClo_n
+XChi_ref_p ref cmfb_supply cap_cmim w=12u l=12u ; as XChi_p
+XChi_ref_n ref cmfb_supply cap_cmim w=12u l=12u ; as XChi_n
 
 * common-mode error amplifier
 XNcm_tail cmfb_tail nbias vss vss sg13_lv_nmos w=16u l=1u ng=4 ; 80 uA
-XNsense_p sense_drain sense_p cmfb_tail vss sg13_lv_nmos w=8u l=0.5u ; 20 uA, gate near 0.7 V
-XNsense_n sense_drain sense_n cmfb_tail vss sg13_lv_nmos w=8u l=0.5u ; 20 uA, gate near 0.7 V
-XNref_p ref_drain ref_p cmfb_tail vss sg13_lv_nmos w=8u l=0.5u ; as XNsense_p
-XNref_n ref_drain ref_n cmfb_tail vss sg13_lv_nmos w=8u l=0.5u ; as XNsense_n
+XNsense sense_drain sense cmfb_tail vss sg13_lv_nmos w=16u l=0.5u ng=2 ; 40 uA, gate near 0.7 V
+XNref ref_drain ref cmfb_tail vss sg13_lv_nmos w=16u l=0.5u ng=2 ; as XNsense
 XPsense sense_drain sense_drain vdd vdd sg13_lv_pmos w=8u l=0.5u ; 40 uA
 XPref ref_drain ref_drain vdd vdd sg13_lv_pmos w=8u l=0.5u ; 40 uA
 XPcmfb cmfb ref_drain vdd vdd sg13_lv_pmos w=8u l=0.5u ; 1:1 into the cmfb diode
