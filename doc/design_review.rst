@@ -175,13 +175,13 @@ Once every row was built, the design was reviewed again: a clean-clone CI run, o
    * - D1
      - The blocker loss depends on its side: at slow_cold -1.44 dB with the blocker 5 MHz above the LO and -0.36 dB below it, with the same pair current swing and RF-node peak in both.
      - serious
-     - The cause was found by ``make blocker_study``, which replaces the Gm, the op-amps or the TIAs' output common mode by stand-ins and reverses the windows (doc/blocker_study.csv, doc/failures.md). The TIAs' class-AB output stages turn the blocker's swing into common-mode current at twice its offset, where the op-amps' output common-mode impedance is 118 ohm per output, and the ripple reaches every switch through CF. No fix within the power and noise margins was found in three more attempts, so the row stays in signoff/pending. ``blocker`` now runs its quiet and blocked runs side by side, prints the blocker levels into the core and at the TIA inputs, and is judged below the LO as well (row ``blocker_desense_below``).
-     - ``make blocker_study`` at commit 09245a3 (doc/blocker_study.csv), gain change above and below the LO: transistors -1.38 and -0.31 dB, linear Gm -1.19 and +0.07 dB, linear op-amps with the real TIA's input impedance -0.85 and -0.68 dB, both linear -0.42 and -0.43 dB, windows reversed -1.61 and -0.40 dB, TIA output common mode held -0.96 and -0.73 dB. On both sides 1.16 mA of blocker current entered the core and 10.6 mV reached the TIA inputs, and the blocker alone left -43.8 and -34.4 dBc of the wanted level at the outputs. ``blocker`` in the clean-clone ``.ci/run`` of commit c5b6099: -1.42 dB above the LO, open after six recorded attempts (signoff/pending), and -0.41 dB below it, met.
+     - ``make blocker_study`` replaces the Gm, the op-amps or the TIAs' output common mode by stand-ins and reverses the windows (doc/blocker_study.csv, doc/failures.md). It showed that the side dependence lives in the op-amps and in their output common mode, which moved by 11 mV at twice the blocker offset. Three attempts on the class-AB stage and the common-mode loop's strength missed. A probe of the op-amp's main nodes under the blocker then showed the common-mode loop carrying the ripple: each output had its own sense divider and sense device, and the sense pair's exponential law turned the outputs' differential swing into a false common mode. The two sense dividers now meet at one node read by one sense device, so the loop sees only the outputs' mean (commit 44bd8b7). ``blocker`` runs its quiet run and both sides at once, prints the blocker levels into the core and at the TIA inputs, and is judged below the LO as well (row ``blocker_desense_below``).
+     - ``make blocker_study`` at commit 09245a3 (doc/blocker_study.csv), before the fix, gain change above and below the LO: transistors -1.38 and -0.31 dB, linear Gm -1.19 and +0.07 dB, linear op-amps with the real TIA's input impedance -0.85 and -0.68 dB, both linear -0.42 and -0.43 dB, windows reversed -1.61 and -0.40 dB, TIA output common mode held -0.96 and -0.73 dB. On both sides 1.16 mA of blocker current entered the core and 10.6 mV reached the TIA inputs. ``tia_common_mode`` at slow_cold read a ripple of 11.1 mV before the fix and 0.62 mV after it. ``blocker`` in ``signoff run signoff/quadmix.toml --only spec`` at commit 44bd8b7: -0.53 dB above the LO and -0.64 dB below it, both met.
    * - D2
      - The model shows a quarter of the transistors' blocker loss, because the gm block is fitted into a fixed 50 ohm load and the core's loss is a constant.
      - serious
      - The gm block is fitted into a resistor and a series capacitor per side that stand for the core's input impedance, read from the whole mixer's -30 dBm run at the same corner. For its blocker row, which sets model_blocker, the bench fits two core terms, one even and one odd in the blocker's side, to whole-mixer Gear runs at -15 dBm on each side, and compares the model with its own runs at -12 dBm (row ``model_blocker_agreement``, at most 0.3 dB at slow_cold). ``make two_tone`` compares the transistors' IIP3 with the model's at tt and slow_cold, and ``make plot_blocker`` draws transistor points at four levels beside the model's curve.
-     - ``model_blocker_agreement`` read 0.08 dB in the clean-clone ``.ci/run`` of commit c5b6099. The two-tone records (doc/two_tone.csv) read 6.24 dBm on the transistors against 6.90 dBm on the model at tt, within the 1 dB aimed at, and 3.43 dBm against -3.17 dBm at slow_cold with the core's blocker terms, not within it (4.81 dBm without them, which the model_iip3 row judges). The blocker curve reads -0.46, -0.86, -1.54 and -2.81 dB on the transistors at -18, -15, -12 and -9 dBm, against -0.43, -0.88, -1.74 and -3.63 dB on the model (runs of commit fafd1f9). The model's intercept stays in signoff/pending.
+     - ``model_blocker_agreement`` read 0.08 dB in the clean-clone ``.ci/run`` of commit c5b6099, and 0.06 dB after the common-mode fix (``signoff run signoff/quadmix.toml --only spec`` at commit 44bd8b7, and the ``model`` run of ``make plot_blocker`` at commit 4e5ed8d). The two-tone records of commit 44bd8b7 (doc/two_tone.csv) read 7.98 dBm on the transistors against 6.88 dBm on the model at tt, 1.10 dB apart, and 3.34 dBm against 4.11 dBm at slow_cold with the core's blocker terms, 0.77 dB apart (4.81 dBm without them, which the model_iip3 row judges). Before the fix they read 6.24 against 6.90 dBm at tt and 3.43 against -3.17 dBm at slow_cold. The model's intercept at tt stays in signoff/pending.
    * - D3
      - The I and Q windows overlap under mismatch at fast_cold (-1.64 ps at one of 20 seeds), partly because gate_in and gate_qp carried 80 fF of wiring against 62 to 64 fF for the other two lines.
      - serious

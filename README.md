@@ -61,9 +61,9 @@ The design adds rows of its own, in the same configuration and in the drawn bloc
 
 The drawn buffer reads wider gaps with the schematic core as its load, because that core has none of the LO lines' wiring capacitance. The row on the drawn buffers and core together is the one that holds for the product.
 
-The blocker row is the one binding row not met. At slow_cold the blocker above the LO costs 1.42 dB and the one below it 0.41 dB, with the same blocker current into the core (1.16 mA) and the same blocker level at the TIA inputs (10.6 mV) on both sides. `make blocker_study` traced the difference to the TIAs' output common mode, which the class-AB stages move at twice the blocker offset (doc/failures.md and doc/blocker_study.csv). Six recorded attempts are listed in signoff/pending, which gives the best figure.
+Every row of the specification is met except the noise stretch row. The blocker row was the last to be met. At slow_cold the blocker above the LO cost 1.42 dB and the one below it 0.41 dB, because the op-amps' common-mode loop sensed each output through a sense device of its own, and the sense pair's exponential law turned the blocker's differential swing into a false common mode at twice the offset. `make blocker_study` and a probe of the op-amp traced the loss there (doc/failures.md and doc/blocker_study.csv). The sense dividers now meet at one node, and the row reads the figures in the table.
 
-The model IIP3 stretch row (0 dBm) is met at every corner. The model_iip3 and model_gain_agreement rows judge the model without the core's blocker terms, which the model bench fits only in its run for the blocker agreement row, and with them the model reads -3.17 dBm at slow_cold against 3.43 dBm from a transistor two-tone record (doc/two_tone.csv, signoff/pending). The noise stretch row (3.0 nV/rtHz) is not met: it reads 3.92 (RF part 3.07, baseband part 2.43). The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis, and its RF part is referred by the current that each source drives into the TIA inputs. In a run without mismatch the function sideband ratio moves with the integration method (from 36.6 to 56.5 dB at slow_cold, doc/failures.md), so it shows the quadrature order with margin rather than the circuit's own image. The image from mismatch is the image-rejection row. The crossed corners are in doc/corners.md, and doc/datasheet.md gives the block's ports, operating conditions, main curves and the model's coefficients.
+The model IIP3 stretch row (0 dBm) is met at every corner. The model_iip3 and model_gain_agreement rows judge the model without the core's blocker terms, which the model bench fits only in its run for the blocker agreement row. With them the model reads 4.11 dBm at slow_cold against 3.34 dBm from a transistor two-tone record, and at tt 6.88 dBm against 7.98 dBm, which misses the 1 dB aimed at by 0.1 dB (doc/two_tone.csv, signoff/pending). The noise stretch row (3.0 nV/rtHz) is not met: it reads 3.92 (RF part 3.07, baseband part 2.43). The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis, and its RF part is referred by the current that each source drives into the TIA inputs. In a run without mismatch the function sideband ratio moves with the integration method (from 36.6 to 56.5 dB at slow_cold, doc/failures.md), so it shows the quadrature order with margin rather than the circuit's own image. The image from mismatch is the image-rejection row. The crossed corners are in doc/corners.md, and doc/datasheet.md gives the block's ports, operating conditions, main curves and the model's coefficients.
 
 The block contains no logic, so no logic bench, reset test or OpenROAD flow applies.
 

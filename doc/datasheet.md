@@ -153,52 +153,52 @@ The bench sets every coefficient before the first clock, from plusargs. Each com
 | tia_gain_ohm, tia_pole_hz | the TIA alone, driven by a current through the core's baseband source impedance | a single-pole fit of its transimpedance from 10 kHz to 3 MHz |
 | core_loss (L, complex) | the whole mixer at -30 dBm, RF at the LO frequency, drawn core and buffers | the settled I and Q levels over g1, sqrt(2)/pi and R |
 | core_even, core_odd (e, o) | the whole mixer at slow_cold with a -40 dBm tone at the LO, without a blocker and with a -15 dBm blocker 5 MHz above and 5 MHz below the LO | Newton steps on the model until its gain change matches the transistors' on both sides within 0.002 dB |
-| tia_limit_v | the whole mixer, RF at the LO frequency, driven 2 to 6 dB past the TIA's limit | the level at which the model's settled output matches the transistors' |
+| tia_limit_v | the whole mixer, RF at the LO frequency, driven to 1.2 V without a limit, 2.8 to 5.8 dB past where the TIA's output stops rising in a DC sweep | the level at which the model's settled output matches the transistors' |
 
-The blocker runs are made only in the bench's run for its blocker row, which sets model_blocker and is judged at slow_cold, where the specification judges the blocker. Every other run, the planted degeneration fault's too, leaves e and o at zero, so the model_iip3 and model_gain_agreement rows judge the model without them. The blocker runs use benches/blocker.sp, the blocker bench's own deck, with Gear in every run. In the run of commit fafd1f9 below, the run without a blocker still took trapezoids at trtol=20, which read 0.08 dB more quiet gain at slow_cold than Gear and moved the fit and the compared runs alike.
+The blocker runs are made only in the bench's run for its blocker row, which sets model_blocker and is judged at slow_cold, where the specification judges the blocker. Every other run, the planted degeneration fault's too, leaves e and o at zero, so the model_iip3 and model_gain_agreement rows judge the model without them. The blocker runs use benches/blocker.sp, the blocker bench's own deck, with Gear in every run.
 
 The `model` bench makes all of these runs at the corner it is given, writes the coefficients into coefficients.txt in its run folder, and then holds the model to the transistors. A tone 300 kHz above the LO at -40 dBm gives the gain of the whole mixer, with the drawn core and buffers, and the model must agree within 0.5 dB. Two tones 5.3 and 10.3 MHz above the LO at -30 dBm each give the model's third-order product at 300 kHz, from which the bench prints the IIP3 in available power. It also checks that the fitted cubic reproduces the gm block's own two-tone IIP3 at -25 dBm within 1 dB. For the blocker row it runs the whole mixer once more on each side with the blocker at -12 dBm, and the model's gain change must agree with the transistors' within 0.3 dB on both sides (row model_blocker_agreement). These -12 dBm runs take no part in the fit.
 
-The figures below come from `MODEL_BENCH_WORKERS=3 signoff sim signoff/quadmix.toml model --corner slow_cold --out build/model_slow_cold` at commit fafd1f9. The other corners were not rerun for this model, and the datasheet gives no figures for them.
+The figures below come from the model run of `make plot_blocker`, `MODEL_BENCH_WORKERS=3 signoff sim signoff/quadmix.toml model --corner slow_cold --out build/plots/blocker_model`, at commit 4e5ed8d. The other corners' coefficients come from the same bench in CI, and the datasheet lists the slow_cold ones, where the blocker is judged.
 
 | coefficient or figure | slow_cold |
 |---|---|
-| core input impedance per side, ohm | 82.3-21.0j |
-| g1 of the gm block into that stand-in, mS | 5.52 |
+| core input impedance per side, ohm | 83.5-21.8j |
+| g1 of the gm block into that stand-in, mS | 5.50 |
 | gm block's own IIP3 at -25 dBm per tone, dBm | 4.96 |
 | IIP3 of the fitted cubic, dBm | 4.82 |
-| core loss, dB | 0.02 |
-| e, per mA² | -0.0313 |
-| o, per mA² | -0.0283 |
+| core loss, dB | -0.02 |
+| e, per mA² | -0.0080 |
+| o, per mA² | 0.0035 |
 | TIA gain, ohm | 1953 |
 | TIA pole, MHz | 1.055 |
-| TIA output limit, V | 0.371 |
-| transistor gain at 300 kHz, dB | 13.25 |
-| model gain at 300 kHz, dB | 13.40 |
-| model IIP3, dBm | -3.17 |
+| TIA output limit, V | 0.598 |
+| transistor gain at 300 kHz, dB | 13.36 |
+| model gain at 300 kHz, dB | 13.33 |
+| model IIP3, dBm | 4.11 |
 
-With the Gm in its real load the core's loss is close to 0 dB (it was -0.88 dB into 50 ohm), so the current division between the Gm and the core now sits in g1. The gain change under the blocker reads:
+With the Gm in its real load the core's loss is close to 0 dB (it was -0.88 dB into 50 ohm), so the current division between the Gm and the core sits in g1. The gain change under the blocker reads:
 
 | blocker | transistors | model | difference |
 |---|---|---|---|
-| -15 dBm, 5 MHz above the LO (fit) | -0.861 | -0.861 | 0.000 |
-| -15 dBm, 5 MHz below the LO (fit) | -0.312 | -0.311 | 0.001 |
-| -12 dBm, 5 MHz above the LO | -1.542 | -1.735 | 0.194 |
-| -12 dBm, 5 MHz below the LO | -0.462 | -0.623 | 0.161 |
+| -15 dBm, 5 MHz above the LO (fit) | -0.249 | -0.250 | 0.001 |
+| -15 dBm, 5 MHz below the LO (fit) | -0.314 | -0.316 | 0.002 |
+| -12 dBm, 5 MHz above the LO | -0.560 | -0.500 | 0.059 |
+| -12 dBm, 5 MHz below the LO | -0.662 | -0.629 | 0.033 |
 
-The Gm's own cubic gives -0.18 dB at -15 dBm and -0.37 dB at -12 dBm on either side, so most of the loss is in the core's terms. The model overstates the loss at -12 dBm on both sides, because the transistors' loss grows more slowly than the power of the blocker.
+With e and o at zero the model loses 0.18 dB at -15 dBm on either side, from the Gm's cubic alone, so the core's terms carry the remaining 0.07 dB above and 0.13 dB below the LO. The model understates the loss at -12 dBm by 0.06 dB above the LO and 0.03 dB below it.
 
 scripts/model_sweep.py runs longer records on the coefficients that a bench run wrote, and `make plot_blocker` writes them into doc/model_sweep.csv. The blocker sweeps, on each side of the LO, are the curves in the plot above. The two-tone sweep has tones at 5.3 and 10.3 MHz from -40 to -10 dBm each.
 
-`make two_tone` holds the model's IIP3 to 3.7 us two-tone records of the transistors, tones at -20 dBm each 5.3 and 10.3 MHz above the LO, and writes doc/two_tone.csv. The runs behind the table below were made one corner at a time, with the `two_tone` study bench and the `model` bench (tt at commit 21cadac, slow_cold at commit fafd1f9).
+`make two_tone` holds the model's IIP3 to 3.7 us two-tone records of the transistors, tones at -20 dBm each 5.3 and 10.3 MHz above the LO, and writes doc/two_tone.csv. The transistor records behind the table below are its first step at commit 44bd8b7, and the model figures come from `signoff sim signoff/quadmix.toml model` at commit 4e5ed8d, without the core's blocker terms.
 
 | corner | transistors, dBm | model, dBm | product above the floor at 700 kHz, dB |
 |---|---|---|---|
-| tt | 6.24 | 6.90 | 20.6 |
-| slow_cold | 3.43 | -3.17 | 27.4 |
+| tt | 7.98 | 6.88 | 16.5 |
+| slow_cold | 3.34 | 4.81 | 28.4 |
 
-At tt, where the core keeps a constant conversion, the model reads 0.66 dB above the transistors.
+With its blocker terms the model reads 4.11 dBm at slow_cold, 0.77 dB above the transistors. At tt, where the core keeps a constant conversion, the model reads 1.10 dB below the transistors. Its intercept comes from the gm block's own cubic in a stand-in of the core's input impedance at the wanted frequency (7.08 dBm at tt), and the whole mixer is 0.9 dB more linear than that.
 
-Note the model's limits. The core's terms are memoryless, so the same terms that carry the blocker loss also make third-order products, and at slow_cold the model with them reads an IIP3 of -3.17 dBm, against 4.81 dBm without them and 3.43 dBm from a two-tone run of the transistors (doc/two_tone.csv and doc/failures.md). The transistors lose more gain under a blocker than their intercept implies. The blocker study found why: most of the side-dependent loss comes from the TIAs' output common mode at twice the blocker offset (doc/failures.md), a mechanism with memory that the model does not have. The odd term is linear in the blocker's offset, so it holds near 5 MHz only. Outside the bench's run for the blocker row the core's conversion is constant. The model has no noise, no I/Q mismatch and no LO path.
+Note the model's limits. The core's terms are memoryless, so the same terms that carry the blocker loss also make third-order products. They are small now that the op-amps sense their common mode at one node, so the model with them stays within 1 dB of the transistors' intercept at slow_cold. The odd term is linear in the blocker's offset, so it holds near 5 MHz only. Outside the bench's run for the blocker row the core's conversion is constant. The model has no noise, no I/Q mismatch and no LO path.
 
 You can run the bench at one corner with `make bench BENCH=model CORNER=slow_cold`, and `scripts/model_sweep.py` runs longer records on the coefficients that it wrote.

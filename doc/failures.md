@@ -106,6 +106,10 @@ The large in-band level was first a fixed -22 dBm, then -20 dBm and then -17 dBm
 
 Fix: the large level follows the small one, at the drive that would give 0.65 V at the output without a limit. That is 2 to 6 dB above the limit at every corner, whatever the gain.
 
+Once the op-amp sensed its output common mode at one node (commit 44bd8b7), the TIA held its gain to a higher level, and 0.65 V no longer reached the limit. In `signoff run signoff/quadmix.toml --only spec` at that commit, the large level compressed by 0.15 dB at tt and 0.54 dB at slow_cold, and at fast_cold by less than the widest limit gives, so the model bench stopped there without figures. A DC sweep of `inband_level` put the top of the output at 0.61 V at slow_hot, 0.71 V at slow_cold, 0.75 V at tt and 0.87 V at fast_cold.
+
+Fix: the large level now aims at 1.2 V without a limit, 2.8 to 5.8 dB above those tops. `signoff sim signoff/quadmix.toml model` at commit 4e5ed8d then read a compression of 3.79, 5.73, 7.24 and 1.94 dB at tt, slow_cold, slow_hot and fast_cold, and fitted limits of 0.736, 0.597, 0.506 and 0.853 V.
+
 ## A clipped level too still for its settling ratio
 
 With the degeneration shorted, the large level at tt clipped so firmly that its last two window means differed by 2.1 mV in 0.46 V. The settling ratio of those small steps read 1.27, and the deck stopped on it.
@@ -143,7 +147,18 @@ Fix attempted, three more times (attempts 4 to 6 of the blocker row):
 - A stronger common-mode loop (trim loads carrying half of the first stage's current, sense devices four times wider) peaked at 10 MHz and raised the ripple to 31.9 mV. It read -1.40 dB above and +0.92 dB below the LO, with 47.9 degrees of common-mode margin at fast_cold.
 - Miller capacitors of 6.7 pF read -1.35 dB above and +0.61 dB below the LO in the study deck, on the core before its LO lines were shielded, with 58.4 degrees of differential margin at slow_cold.
 
-None was kept. Each lowers the symmetric part of the loss but enlarges the part that flips sign with the side, and the row above the LO stays near -1.35 dB. On copies of the op-amp, `tia_common_mode` read 6.6 mV of ripple with twice the output stage's quiescent current, for 4.6 mA more supply current for the two TIAs, and 5.9 mV with a class-AB replica twice as strong, for 3.1 mA more, against 1.0 mW of power margin at tt. The row needs an output stage whose class-AB law makes no common-mode current, or a common-mode loop with its crossover well above 10 MHz, within the TIA's present current, and it stays in signoff/pending.
+None was kept. Each lowers the symmetric part of the loss but enlarges the part that flips sign with the side, and the row above the LO stayed near -1.35 dB. On copies of the op-amp, `tia_common_mode` read 6.6 mV of ripple with twice the output stage's quiescent current, for 4.6 mA more supply current for the two TIAs, and 5.9 mV with a class-AB replica twice as strong, for 3.1 mA more.
+
+The class-AB stage was not the source. A probe of `tia_common_mode` at slow_cold took the ripple at twice the offset at the main nodes of the I op-amp. The output devices' currents summed to a common-mode ripple of only 33 uA, because the PMOS and the NMOS rectify with the same sign and their shares cancel at the output. The common-mode loop itself carried the ripple: the cmfb node moved by 9.1 mV at 10 MHz. Each output had its own sense divider and its own sense device, and the two sense devices share a tail in weak inversion. Each divider passes half of its output's 104 mV blocker swing to its sense gate, where the pair's exponential law turns it into a false common mode at twice the offset, and the loop drove the outputs to cancel a common mode that was not there. That is also why the stronger loop of attempt 5 made it worse.
+
+Fix: the two sense dividers meet at one node, and one sense device of twice the width reads it, so the error amplifier sees the outputs' mean and none of their difference. The reference divider is joined the same way. On the op-amp of commit 44bd8b7, `signoff sim studies/by_hand.toml tia_common_mode` read a ripple of 0.62 mV at slow_cold (was 11.1 mV) with the same 118 ohm per output, and the output level under the blocker stayed at 0.293 V instead of falling to 0.273 V. At the other corners 2.7 mV (tt), 5.7 mV (slow_hot) and 2.5 mV (fast_cold) remain, the small part that the output stages do rectify. The common-mode margins did not move (71.0, 72.4, 78.2 and 69.4 degrees in `tia_loop`), and the differential margins stayed within 0.1 degree.
+
+| `blocker` at slow_cold | above the LO | below the LO | blocker at the TIA inputs |
+|---|---|---|---|
+| separate sense dividers, clean-clone CI of commit c5b6099 | -1.42 dB | -0.41 dB | 10.6 mV |
+| one sense node, `signoff run signoff/quadmix.toml --only spec` at commit 44bd8b7 | -0.53 dB | -0.64 dB | 10.4 mV |
+
+Both sides now lose less than with the study's linear op-amps (-0.85 and -0.68 dB), and the row is met on either side. In the same run the gain, noise (3.91 nV/rtHz), power (16.96 mW) and margins stayed where they were. The TIA now also holds its gain to a higher in-band level, because the false common mode of a large differential output no longer pulls both outputs down. `inband_level` at slow_cold reads a fall of 3.06 mV at the top of its sweep, where it read 0 mV, since the outputs now reach 709 mV before they stop rising.
 
 ## The model missed most of the blocker loss
 
@@ -156,6 +171,8 @@ Fix: the gm block is fitted into a resistor and capacitor that stand for the cor
 With the core's blocker terms fitted at slow_cold, the `model` bench at commit fafd1f9 read a model IIP3 of -3.17 dBm, where the model without them read 4.83 dBm and the gm block alone in the core's stand-in reads 4.96 dBm. A 3.7 us two-tone record of the transistors at slow_cold, tones at -20 dBm each, read 3.43 dBm, with the product 27.5 dB above the numerical floor at 700 kHz (`MODEL_BENCH_WORKERS=1 signoff sim studies/by_hand.toml two_tone --corner slow_cold`). The terms are memoryless, so the term that costs 0.5 to 1.4 dB under a -12 dBm blocker also makes a third-order product of two tones 5 MHz apart. The transistors lose more gain under a blocker than a memoryless stage with their own intercept would, so part of their loss needs a mechanism with memory, for example a level that follows the blocker's mean power more slowly than the tones' 5 MHz beat.
 
 Not fixed. The bench fits the core's terms only in its run for the blocker row, so the model_iip3 row is judged on the model without them (4.81 dBm at slow_cold, 1.4 dB above the transistors), and the model with them would still meet that row (at least -4 dBm) but miss its stretch row (0 dBm). The blocker study points at the mechanism with memory: the TIAs' output common mode moving at twice the blocker offset (the entry above). A fix needs a time constant for the core's terms, fitted from a run that sees the tones' beat, such as `make two_tone`.
+
+Most of that memory was the op-amps' false common mode, which moved at twice the blocker offset (the entry on the blocker's side). Once the common mode was sensed at one node, the core's terms fitted at slow_cold fell to -0.0080 and +0.0035 per mA², against -0.0313 and -0.0283 before, and the model with them read an IIP3 of 4.11 dBm (`make plot_blocker`, model run of commit 4e5ed8d). A two-tone record of the transistors at commit 44bd8b7 read 3.34 dBm at slow_cold and 7.98 dBm at tt (doc/two_tone.csv), so the model with its terms is now 0.77 dB from the transistors at slow_cold, within the 1 dB aimed at. At tt the model reads 6.88 dBm, 1.10 dB below the transistors, because the whole mixer is 0.9 dB more linear than the gm block's own cubic in its stand-in load (7.08 dBm). That part stays in signoff/pending.
 
 ## The model bench's tone run drifted at fast_cold
 
