@@ -76,7 +76,7 @@ plot_noise: packages extracted
 plot_blocker: packages extracted
 	-MODEL_BENCH_WORKERS=$(WORKERS) $(BLOCKER_MODEL_SIM)
 	MODEL_BENCH_WORKERS=$(WORKERS) $(BLOCKER_LEVELS_SIM)
-	$(PYTHON) scripts/model_sweep.py build/plots/blocker_model/spec/model/slow_cold/coefficients.txt --output doc/model_sweep.csv --run "make plot_blocker at commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) scripts/model_sweep.py build/plots/blocker_model/spec/model/slow_cold_model_blocker_1/coefficients.txt --output doc/model_sweep.csv --run "make plot_blocker at commit $$(git rev-parse --short HEAD)"
 	$(PLOT) blocker build/plots/blocker_levels doc/plots/blocker_desense.png --sweep doc/model_sweep.csv --target $@ --command "$(BLOCKER_LEVELS_SIM)"
 
 # transistor two-tone IIP3 at tt and slow_cold against the model's, into doc/two_tone.csv
