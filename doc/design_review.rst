@@ -26,7 +26,7 @@ The plan of mbaza-quadmix was reviewed before any circuit was drawn, by reviewer
      - A +1 dBm Gm alone costs 0.92 dB under the -12 dBm blocker.
      - serious
      - Gm IIP3 of at least +3.5 dBm at slow_cold, leaving 0.5 dB to the Gm.
-     - ``blocker`` at slow_cold, and the gm-only fit of the ``model`` bench. Result: the gm block alone into 50 ohm per side reads a two-tone IIP3 of 4.91 dBm at slow_cold (7.13 to 7.25 dBm at the other corners) in the clean-clone ``.ci/run`` of commit be86216, above the +3.5 dBm asked. The blocker row is open. The gain fell by 1.42 dB at slow_cold in the full ``signoff run signoff/quadmix.toml`` on the schematic (13.71 dB to 12.29 dB), with 48 um switches. In the clean-clone ``.ci/run`` of commit 3115ea8, on the extracted core and buffers and with settled levels, it read -1.44 dB (13.70 dB to 12.26 dB). It stays in signoff/pending after its third recorded attempt (C1).
+     - ``blocker`` at slow_cold, and the gm-only fit of the ``model`` bench. Result: the gm block alone into 50 ohm per side reads a two-tone IIP3 of 4.91 dBm at slow_cold (7.13 to 7.25 dBm at the other corners) in the clean-clone ``.ci/run`` of commit be86216, above the +3.5 dBm asked. The blocker row is open. The gain fell by 1.42 dB at slow_cold in the full ``signoff run signoff/quadmix.toml`` on the schematic (13.71 dB to 12.29 dB), with 48 um switches. In the clean-clone ``.ci/run`` of commit 3115ea8, on the extracted core and buffers and with settled levels, it read -1.44 dB (13.70 dB to 12.26 dB). It stayed in signoff/pending after its third recorded attempt (C1), and was met once the op-amps sensed their common mode at one node (D1).
    * - R4
      - A class-A TIA output clips under the blocker and leaves about 40 degrees of margin.
      - serious
@@ -100,7 +100,7 @@ The cells and benches of the first landed circuit were reviewed in the same way,
    * - C1
      - The blocker loss (1.42 dB at slow_cold) is mostly not the Gm's: the core's RF nodes swing from about 0 to 0.33 V under the blocker, and the loss depends on the blocker's side.
      - serious
-     - ``blocker`` now prints where the gain goes: the Gm's current into the core at the LO frequency, the core's conversion, the TIA's share, and the peak swings at the RF nodes, the TIA inputs and the outputs. Its levels are now extrapolated to their settled values, because the quiet and blocked runs settle at different rates (doc/failures.md). No circuit fix is in place yet.
+     - ``blocker`` now prints where the gain goes: the Gm's current into the core at the LO frequency, the core's conversion, the TIA's share, and the peak swings at the RF nodes, the TIA inputs and the outputs. Its levels are now extrapolated to their settled values, because the quiet and blocked runs settle at different rates (doc/failures.md). The circuit fix came with D1: the op-amps sense their output common mode at one node.
      - ``blocker`` at slow_cold. In the clean-clone ``.ci/run`` of commit 3115ea8, on the extracted core and buffers, it read -1.44 dB, split into -1.07 dB in the Gm's current into the core, -0.38 dB in the core's conversion and 0.00 dB in the TIA. Earlier figures (-1.33 dB in the clean-clone run of commit 43a6506) came from levels read before the TIA had settled, which made the loss look smaller. Earlier runs with 3 us records on the schematic core read -1.03 dB in the Gm's current into the core (-0.40 dB of the Gm's own compression, measured on the gm block alone into 60 ohm per side, and -0.45 dB of current division, because the core's input impedance for the wanted rose from 85.7-14.1j to 108.7-42.5j ohm under the blocker against a Gm output impedance of 355-505j ohm), -0.45 dB in the core's conversion and 0.00 dB in the TIA. With the blocker 5 MHz below the LO the loss was -0.21 dB. Lowering the TIA input level to 0.4 of the output level (RCM of about 610 ohm) read -1.06 dB with the old measurement but raises the noise estimate to about 4.0 nV/rtHz, so it was not taken. The row stays open in signoff/pending after three recorded attempts.
    * - C2
      - The noise deck counted the closed switches' noise voltage at the RF node in full (47% of the RF part's power).
@@ -176,32 +176,32 @@ Once every row was built, the design was reviewed again: a clean-clone CI run, o
      - The blocker loss depends on its side: at slow_cold -1.44 dB with the blocker 5 MHz above the LO and -0.36 dB below it, with the same pair current swing and RF-node peak in both.
      - serious
      - ``make blocker_study`` replaces the Gm, the op-amps or the TIAs' output common mode by stand-ins and reverses the windows (doc/blocker_study.csv, doc/failures.md). It showed that the side dependence lives in the op-amps and in their output common mode, which moved by 11 mV at twice the blocker offset. Three attempts on the class-AB stage and the common-mode loop's strength missed. A probe of the op-amp's main nodes under the blocker then showed the common-mode loop carrying the ripple: each output had its own sense divider and sense device, and the sense pair's exponential law turned the outputs' differential swing into a false common mode. The two sense dividers now meet at one node read by one sense device, so the loop sees only the outputs' mean (commit 44bd8b7). ``blocker`` runs its quiet run and both sides at once, prints the blocker levels into the core and at the TIA inputs, and is judged below the LO as well (row ``blocker_desense_below``).
-     - ``make blocker_study`` at commit 09245a3 (doc/blocker_study.csv), before the fix, gain change above and below the LO: transistors -1.38 and -0.31 dB, linear Gm -1.19 and +0.07 dB, linear op-amps with the real TIA's input impedance -0.85 and -0.68 dB, both linear -0.42 and -0.43 dB, windows reversed -1.61 and -0.40 dB, TIA output common mode held -0.96 and -0.73 dB. On both sides 1.16 mA of blocker current entered the core and 10.6 mV reached the TIA inputs. ``tia_common_mode`` at slow_cold read a ripple of 11.1 mV before the fix and 0.62 mV after it. ``blocker`` in ``signoff run signoff/quadmix.toml --only spec`` at commit 44bd8b7: -0.53 dB above the LO and -0.64 dB below it, both met.
+     - ``make blocker_study`` at commit 09245a3 (doc/blocker_study.csv), before the fix, gain change above and below the LO: transistors -1.38 and -0.31 dB, linear Gm -1.19 and +0.07 dB, linear op-amps with the real TIA's input impedance -0.85 and -0.68 dB, both linear -0.42 and -0.43 dB, windows reversed -1.61 and -0.40 dB, TIA output common mode held -0.96 and -0.73 dB. On both sides 1.16 mA of blocker current entered the core and 10.6 mV reached the TIA inputs. ``tia_common_mode`` at slow_cold read a ripple of 11.1 mV before the fix and 0.62 mV after it. ``blocker`` in ``signoff run signoff/quadmix.toml --only spec`` at commit 44bd8b7 and in the clean-clone ``.ci/run`` of commit c623772: -0.53 dB above the LO and -0.64 dB below it, both met.
    * - D2
      - The model shows a quarter of the transistors' blocker loss, because the gm block is fitted into a fixed 50 ohm load and the core's loss is a constant.
      - serious
      - The gm block is fitted into a resistor and a series capacitor per side that stand for the core's input impedance, read from the whole mixer's -30 dBm run at the same corner. For its blocker row, which sets model_blocker, the bench fits two core terms, one even and one odd in the blocker's side, to whole-mixer Gear runs at -15 dBm on each side, and compares the model with its own runs at -12 dBm (row ``model_blocker_agreement``, at most 0.3 dB at slow_cold). ``make two_tone`` compares the transistors' IIP3 with the model's at tt and slow_cold, and ``make plot_blocker`` draws transistor points at four levels beside the model's curve.
-     - ``model_blocker_agreement`` read 0.08 dB in the clean-clone ``.ci/run`` of commit c5b6099, and 0.06 dB after the common-mode fix (``signoff run signoff/quadmix.toml --only spec`` at commit 44bd8b7, and the ``model`` run of ``make plot_blocker`` at commit 4e5ed8d). The two-tone records of commit 44bd8b7 (doc/two_tone.csv) read 7.98 dBm on the transistors against 6.88 dBm on the model at tt, 1.10 dB apart, and 3.34 dBm against 4.11 dBm at slow_cold with the core's blocker terms, 0.77 dB apart (4.81 dBm without them, which the model_iip3 row judges). Before the fix they read 6.24 against 6.90 dBm at tt and 3.43 against -3.17 dBm at slow_cold. The model's intercept at tt stays in signoff/pending.
+     - ``model_blocker_agreement`` read 0.08 dB in the clean-clone ``.ci/run`` of commit c5b6099, and 0.06 dB after the common-mode fix (``signoff run signoff/quadmix.toml --only spec`` at commit 44bd8b7, the ``model`` run of ``make plot_blocker`` at commit 4e5ed8d and the clean-clone ``.ci/run`` of commit c623772). The two-tone records of commit 44bd8b7 (doc/two_tone.csv) read 7.98 dBm on the transistors against 6.88 dBm on the model at tt, 1.10 dB apart, and 3.34 dBm against 4.11 dBm at slow_cold with the core's blocker terms, 0.77 dB apart (4.81 dBm without them, which the model_iip3 row judges). Before the fix they read 6.24 against 6.90 dBm at tt and 3.43 against -3.17 dBm at slow_cold. ``make plot_blocker`` (runs of commit 4e5ed8d, curves redrawn at 7dac2e3) reads -0.08, -0.25, -0.56 and -1.30 dB on the transistors at -18, -15, -12 and -9 dBm, against -0.13, -0.26, -0.50 and -1.03 dB on the model. The model's intercept at tt stays in signoff/pending.
    * - D3
      - The I and Q windows overlap under mismatch at fast_cold (-1.64 ps at one of 20 seeds), partly because gate_in and gate_qp carried 80 fF of wiring against 62 to 64 fF for the other two lines.
      - serious
      - Every LO line of the drawn core runs between grounded shield lines 0.8 um away, with the line order reversed in the lower channel, so all four carry 64.1 to 64.4 fF. The buffer's first-stage NMOS went from 8.0 to 8.8 um to move the duty away from overlap. The row ``lo_window_gap_mismatch`` judges 20 seeds at fast_cold on the drawn buffers and core.
-     - In the clean-clone ``.ci/run`` of commit c5b6099 ``lo_window_gap_mismatch`` read a worst seed of 5.40 ps (seed 13, mean 9.12 ps, sigma 1.88 ps) at fast_cold, and ``lo_window_gap`` 18.94, 34.61, 33.71 and 11.35 ps at tt, slow_cold, slow_hot and fast_cold. DRC and LVS of the core passed in signoff/switch_core.toml, and the wiring loads come from its extraction at commit 16fcce7.
+     - In the clean-clone ``.ci/run`` of commit c5b6099 ``lo_window_gap_mismatch`` read a worst seed of 5.40 ps (seed 13, mean 9.12 ps, sigma 1.88 ps) at fast_cold, and ``lo_window_gap`` 18.94, 34.61, 33.71 and 11.35 ps at tt, slow_cold, slow_hot and fast_cold. DRC and LVS of the core passed in signoff/switch_core.toml, and the wiring loads come from its extraction at commit 16fcce7. The clean-clone ``.ci/run`` of commit c623772 read the same figures.
    * - D4
      - CI took 33 minutes 44 s, with ``blocker`` at 1421 s.
      - moderate
      - ``blocker`` is a command bench (scripts/blocker_bench.py) that runs its quiet and blocked runs side by side, both with Gear, so the bench takes as long as one run. Trapezoids in the quiet run would have read 0.08 dB more quiet gain at slow_cold. The ``model`` bench makes its five blocker runs only for its blocker row, so the planted degeneration fault, which reruns the model bench at every corner, does not repeat them. The README records the per-run times.
-     - Not met. The clean-clone ``.ci/run`` of commit c5b6099 took 44 minutes 52 s, and every 1 us Gear run of the whole mixer, ``function`` and ``noise`` took longer than ten minutes with more runs than cores (README, Simulation time). It stays in signoff/pending as deck_time.
+     - Not met. The clean-clone ``.ci/run`` of commit c5b6099 took 44 minutes 52 s, and that of commit c623772 46 minutes 36 s, of which 686 s were the planted faults. The blocker bench's Gear runs took 1050 to 1102 s, and ``function``, ``noise`` and the model's tone runs up to 792 s, with every core busy (README, Simulation time). The rows' runs add up to about 20,000 s, half of it in the ``model`` bench, so 30 minutes needs about 40% less simulation. A wider charge tolerance shortened every Gear run but moved the blocker figure by up to 0.17 dB and was not kept. It stays in signoff/pending as deck_time.
    * - D5
      - At slow_cold both operating points of ``disabled`` fell back to a transient one.
      - minor
      - A 1 Tohm shunt at every node lets gmin stepping reach a true operating point. The deck checks that the LO-running current agrees between the two halves of its window and that a 5 ns transient from the parked point ends on the same current, each within 5% and 0.1 uA.
-     - ``disabled`` at slow_cold and fast_cold reached its operating point by gmin stepping, and read 0.12 and 1.35 uA with the LO running and 0.029 and 1.25 uA parked, with drifts of 0.048 and 0.057 uA in the running window and under 0.001 uA parked (scratch run of commit 9a88f05). In the clean-clone ``.ci/run`` of commit c5b6099 it read 1.39, 0.12, 1.90 and 1.35 uA at the four corners with both checks passed.
+     - ``disabled`` at slow_cold and fast_cold reached its operating point by gmin stepping, and read 0.12 and 1.35 uA with the LO running and 0.029 and 1.25 uA parked, with drifts of 0.048 and 0.057 uA in the running window and under 0.001 uA parked (scratch run of commit 9a88f05). In the clean-clone ``.ci/run`` of commits c5b6099 and c623772 it read 1.39, 0.12, 1.90 and 1.35 uA at the four corners with both checks passed.
    * - D6
      - The noise deck's bias check added the whole mixer and the lone TIA, so a dead lone TIA would pass.
      - minor
      - The lone TIA and its bias run from a supply of their own, and the deck requires at least 2 mA from it with the output level between 0.2 and 0.5 V, as the TIA benches do.
-     - ``noise`` at tt read 2.83 mA for the lone TIA at an output level of 0.340 V (scratch run of commit 9a88f05). The clean-clone ``.ci/run`` of commit c5b6099 read 3.92 nV/rtHz with the check passed.
+     - ``noise`` at tt read 2.83 mA for the lone TIA at an output level of 0.340 V (scratch run of commit 9a88f05). The clean-clone ``.ci/run`` of commit c5b6099 read 3.92 nV/rtHz with the check passed, and that of commit c623772 3.91 nV/rtHz with the lone TIA at 2.83 mA and 0.340 V.
 
 Image-rejection budget
 ----------------------

@@ -25,36 +25,36 @@ The LO buffers invert, so the gate clock of the I+ switches comes from lo_in, an
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit c5b6099, with an empty HOME, which ran `signoff run` on every configuration in signoff/. The source column says what each figure was simulated on. "Extracted" means the whole mixer with the drawn switch core and LO buffers extracted and the Gm, bias and TIAs as schematic. Every whole-mixer bench (gain, blocker, function, power, noise, disabled, startup, lo_windows, iq_mismatch and the whole-mixer runs of model) simulates the extracted core and buffers. "Model" means the real-number model in model/quadmix.sv, with coefficients from block runs at that corner.
+The figures below come from the clean-clone `.ci/run` of commit c623772, with an empty HOME, which ran `signoff run` on every configuration in signoff/. The source column says what each figure was simulated on. "Extracted" means the whole mixer with the drawn switch core and LO buffers extracted and the Gm, bias and TIAs as schematic. Every whole-mixer bench (gain, blocker, function, power, noise, disabled, startup, lo_windows, iq_mismatch and the whole-mixer runs of model) simulates the extracted core and buffers. "Model" means the real-number model in model/quadmix.sv, with coefficients from block runs at that corner.
 
-That run ended SIGNOFF FAIL for signoff/quadmix.toml, because model_gain_agreement read 0.54 dB at fast_cold. The model bench's own tone run at 300 kHz, with trapezoids at trtol=20, read the transistor gain 0.49 dB above the function bench's at fast_cold once the LO lines were shielded. It now integrates as the function bench does (doc/failures.md), and `signoff sim signoff/quadmix.toml model --corner fast_cold,tt` at commit 1b4bb6e read 0.04 dB at fast_cold and 0.06 dB at tt. The blocker bench now runs both sides from one quiet run, and `signoff sim signoff/quadmix.toml blocker --corner slow_cold` at the same commit read -1.42 dB above and -0.41 dB below the LO, as in CI. At the slow corners the same bench, run at commit 82d55e6 without the blocker row, read 0.04 dB at slow_cold and 0.12 dB at slow_hot, with the model IIP3 at 4.81 and 6.38 dBm. Every other figure is that of the CI run, in which signoff/switch_core.toml and signoff/lo_buffer.toml ended SIGNOFF PASS and every planted fault was caught.
+That run ended SIGNOFF PASS for signoff/quadmix.toml, signoff/switch_core.toml and signoff/lo_buffer.toml, with every planted fault caught.
 
 | row | limit | source | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| conversion gain | 12 to 16 dB | extracted | 14.58 | 13.71 | 13.62 | 15.05 | met |
-| blocker desense, 5 MHz above the LO | at least -1 dB | extracted | | -1.42 | | | open, six attempts |
-| image rejection, worst of 20 seeds | at least 30 dB | extracted | 39.7 | | | | met |
+| conversion gain | 12 to 16 dB | extracted | 14.61 | 13.62 | 13.68 | 15.03 | met |
+| blocker desense, 5 MHz above the LO | at least -1 dB | extracted | | -0.53 | | | met |
+| image rejection, worst of 20 seeds | at least 30 dB | extracted | 38.7 | | | | met |
 | TIA bandwidth, 888 / 1210 ohm source | 0.9 to 1.8 MHz | schematic | 1.269 / 1.275 | 1.058 / 1.063 | 1.037 / 1.043 | 1.577 / 1.584 | met |
-| input-referred noise at 300 kHz (.noise estimate) | at most 4.0 nV/rtHz | extracted | 3.92 | | | | met |
+| input-referred noise at 300 kHz (.noise estimate) | at most 4.0 nV/rtHz | extracted | 3.91 | | | | met |
 | power | at most 18 mW | extracted | 16.96 | | | | met |
-| function gain at 300 kHz offset | 12 to 16 dB | extracted | 14.48 | | | | met |
-| function sideband ratio | at least 30 dB | extracted | 48.7 | 49.8 | 57.0 | 55.8 | met |
-| TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | schematic | 77.4 / 75.6 | 80.3 / 78.5 | 80.0 / 77.9 | 74.7 / 73.2 | met |
-| TIA common-mode phase margin | at least 45 deg | schematic | 70.9 | 72.3 | 78.1 | 69.2 | met |
+| function gain at 300 kHz offset | 12 to 16 dB | extracted | 14.50 | | | | met |
+| function sideband ratio | at least 30 dB | extracted | 47.7 | 45.8 | 64.0 | 43.4 | met |
+| TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | schematic | 77.3 / 75.6 | 80.3 / 78.5 | 80.0 / 77.8 | 74.7 / 73.2 | met |
+| TIA common-mode phase margin | at least 45 deg | schematic | 71.0 | 72.4 | 78.2 | 69.4 | met |
 | bias start-up | at most 20 us | extracted | 1.32 | 1.59 | 1.71 | 1.17 | met |
-| model gain agreement at 300 kHz | at most 0.5 dB | model against extracted | 0.02, then 0.06 | 0.15, then 0.04 | 0.10, then 0.12 | 0.54, then 0.04 | met after the tone run's fix |
-| model IIP3 | at least -4 dBm | model | 6.90 | 4.81 | 6.36 | 7.12 | met |
+| model gain agreement at 300 kHz | at most 0.5 dB | model against extracted | 0.11 | 0.03 | 0.18 | 0.10 | met |
+| model IIP3 | at least -4 dBm | model | 6.88 | 4.81 | 6.49 | 7.11 | met |
 
 The design adds rows of its own, in the same configuration and in the drawn blocks' configurations:
 
 | row | limit | source | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| blocker desense, 5 MHz below the LO | at least -1 dB | extracted | | -0.41 | | | met |
-| model's blocker loss against the transistors', -12 dBm above and below the LO, worse side | at most 0.3 dB | model against extracted | | 0.08 | | | met |
+| blocker desense, 5 MHz below the LO | at least -1 dB | extracted | | -0.64 | | | met |
+| model's blocker loss against the transistors', -12 dBm above and below the LO, worse side | at most 0.3 dB | model against extracted | | 0.06 | | | met |
 | LO window gap | at least 0 ps | extracted | 18.94 | 34.61 | 33.71 | 11.35 | met |
 | LO window gap, worst of 20 seeds | at least 0 ps | extracted | | | | 5.40 | met |
 | disabled supply, LO running | at most 10 uA | extracted | 1.39 | 0.12 | 1.90 | 1.35 | met |
-| TIA in-band level fall | at most 5 mV | schematic | | 0 | | | met |
+| TIA in-band level fall | at most 5 mV | schematic | | 3.06 | | | met |
 | model's cubic fit against the gm block's own IIP3 | at most 1 dB | model against schematic | 0.18 | 0.14 | 0.20 | 0.15 | met |
 | path resistance (signoff/switch_core.toml) | at most 70 ohm | drawn core | 38.7 | 64.7 | 66.7 | 28.0 | met |
 | window gap, schematic core as load (signoff/lo_buffer.toml) | at least 0 ps | drawn buffer | 21.45 | 40.86 | 39.20 | 11.85 | met |
@@ -63,11 +63,11 @@ The drawn buffer reads wider gaps with the schematic core as its load, because t
 
 Every row of the specification is met except the noise stretch row. The blocker row was the last to be met. At slow_cold the blocker above the LO cost 1.42 dB and the one below it 0.41 dB, because the op-amps' common-mode loop sensed each output through a sense device of its own, and the sense pair's exponential law turned the blocker's differential swing into a false common mode at twice the offset. `make blocker_study` and a probe of the op-amp traced the loss there (doc/failures.md and doc/blocker_study.csv). The sense dividers now meet at one node, and the row reads the figures in the table.
 
-The model IIP3 stretch row (0 dBm) is met at every corner. The model_iip3 and model_gain_agreement rows judge the model without the core's blocker terms, which the model bench fits only in its run for the blocker agreement row. With them the model reads 4.11 dBm at slow_cold against 3.34 dBm from a transistor two-tone record, and at tt 6.88 dBm against 7.98 dBm, which misses the 1 dB aimed at by 0.1 dB (doc/two_tone.csv, signoff/pending). The noise stretch row (3.0 nV/rtHz) is not met: it reads 3.92 (RF part 3.07, baseband part 2.43). The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis, and its RF part is referred by the current that each source drives into the TIA inputs. In a run without mismatch the function sideband ratio moves with the integration method (from 36.6 to 56.5 dB at slow_cold, doc/failures.md), so it shows the quadrature order with margin rather than the circuit's own image. The image from mismatch is the image-rejection row. The crossed corners are in doc/corners.md, and doc/datasheet.md gives the block's ports, operating conditions, main curves and the model's coefficients.
+The model IIP3 stretch row (0 dBm) is met at every corner. The model_iip3 and model_gain_agreement rows judge the model without the core's blocker terms, which the model bench fits only in its run for the blocker agreement row. With them the model reads 4.11 dBm at slow_cold against 3.34 dBm from a transistor two-tone record, and at tt 6.88 dBm against 7.98 dBm, which misses the 1 dB aimed at by 0.1 dB (doc/two_tone.csv, signoff/pending). The noise stretch row (3.0 nV/rtHz) is not met: it reads 3.91 (RF part 3.07, baseband part 2.42). The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis, and its RF part is referred by the current that each source drives into the TIA inputs. In a run without mismatch the function sideband ratio moves with the integration method (from 36.6 to 56.5 dB at slow_cold, doc/failures.md), so it shows the quadrature order with margin rather than the circuit's own image. The image from mismatch is the image-rejection row. The crossed corners are in doc/corners.md, and doc/datasheet.md gives the block's ports, operating conditions, main curves and the model's coefficients.
 
 The block contains no logic, so no logic bench, reset test or OpenROAD flow applies.
 
-Three faults are planted in copies of the project, each a patch in tests/faults/ whose first lines say it is a deliberate test bug. `signoff run` applies each and checks that its row fails. The start-up device left unconnected fails bias_startup. The Gm's degeneration shorted, by tying the input pair's sources to vss, fails model_iip3. In the clean-clone run of commit be86216 the model then read -7.62 dBm at tt, -6.26 dBm at slow_hot and -8.11 dBm at fast_cold. At slow_cold it read 4.83 dBm, because the gm block without degeneration is no longer cubic there: its own intercept at -25 dBm was -8.57 dBm and the fit missed it by 13.4 dB, which the gm_fit_agreement row would refuse. The transistor gain at 300 kHz fell from 14.51 to 7.52 dB at tt. Two LO gates swapped in the drawn core fail LVS in signoff/switch_core.toml.
+Three faults are planted in copies of the project, each a patch in tests/faults/ whose first lines say it is a deliberate test bug. `signoff run` applies each and checks that its row fails. The start-up device left unconnected fails bias_startup. The Gm's degeneration shorted, by tying the input pair's sources to vss, fails model_iip3. In the clean-clone run of commit c623772 the model then read below -4 dBm at three corners, lowest -8.46 dBm at slow_hot, and 5.95 dBm at the fourth. In that of commit be86216 it read -7.62 dBm at tt, -6.26 dBm at slow_hot and -8.11 dBm at fast_cold, and 4.83 dBm at slow_cold, because the gm block without degeneration is no longer cubic there: its own intercept at -25 dBm was -8.57 dBm and the fit missed it by 13.4 dB, which the gm_fit_agreement row would refuse. The transistor gain at 300 kHz fell from 14.51 to 7.52 dB at tt. Two LO gates swapped in the drawn core fail LVS in signoff/switch_core.toml.
 
 ## Layout
 
@@ -139,22 +139,23 @@ Every bench except `model` and `blocker` is a plain ngspice deck in benches/. Th
 
 A whole-mixer transient costs about 1.5 to 2.5 ms per Newton iteration, most of it in the PSP model. The long decks therefore keep their records short and choose their integration by what they measure. `gain` and `blocker` extrapolate each level to its settled value from three window means, so they need not wait out the TIA's settling. `function` fits the TIA's settling tail with its tone. `gain`, `noise` and `power` read magnitudes only and integrate with trapezoids at a wide truncation tolerance, a third of Gear's Newton iterations. `function` and the model bench's tone run take trapezoids with steps of at most 25 ps, which keep the I and Q windows in step. Every run of benches/blocker.sp keeps Gear, because trapezoids rang under the blocker and read 0.08 dB more gain in the quiet run. doc/failures.md gives the comparisons with Gear behind each choice. `blocker` runs its quiet run and the blocker on each side at once, and the `model` bench runs its whole-mixer and block runs at once, so each bench lasts about as long as its longest run.
 
-The clean-clone run of commit c5b6099 took these times, read from each run's log, with every core busy and more runs than cores:
+The clean-clone run of commit c623772 took these times, read from each run's log, with every core busy and more runs than cores:
 
 | deck | simulated time | integration | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| gain | 1.0 us | trapezoids, trtol 20 | 330 s | 299 s | 276 s | 363 s |
-| function | 1.3 us | trapezoids, 25 ps steps | 886 s | 703 s | 622 s | 810 s |
-| blocker, quiet and each side | 1.0 us | Gear | | 795 to 1069 s | | |
-| noise | 1.5 us, the held .noise and the offset sweep | trapezoids, trtol 20 | 817 s | | | |
-| power | 0.5 us | trapezoids, trtol 20 | 224 s | | | |
-| model, small in-band level | 0.7 us | trapezoids, trtol 20 | 326 s | 269 s | 281 s | 355 s |
-| model, large in-band level | 0.7 us | trapezoids, trtol 20 | 292 s | 287 s | 276 s | 270 s |
-| model, tone at 300 kHz | 1.2 us | trapezoids, trtol 20 | 540 s | 497 s | 499 s | 566 s |
-| model, gm block, each of three levels | 0.3 us | Gear, 20 ps steps | 29 to 35 s | 31 to 33 s | 30 to 33 s | 29 to 32 s |
-| model, blocker row, quiet and -15 and -12 dBm on each side | 1.0 us | Gear | | 756 to 803 s | | |
+| gain | 1.0 us | trapezoids, trtol 20 | 368 s | 334 s | 323 s | 387 s |
+| function | 1.3 us | trapezoids, 25 ps steps | 791 s | 613 s | 500 s | 669 s |
+| blocker, quiet and each side | 1.0 us | Gear | | 1050 to 1102 s | | |
+| noise | 1.5 us, the held .noise and the offset sweep | trapezoids, trtol 20 | 766 s | | | |
+| power | 0.5 us | trapezoids, trtol 20 | 186 s | | | |
+| iq_mismatch, each of 20 seeds | two 8.7 ns windows | Gear, 2 ps steps | 73 to 101 s | | | |
+| model, small in-band level | 0.7 us | trapezoids, trtol 20 | 274 s | 228 s | 198 s | 326 s |
+| model, large in-band level | 0.7 us | trapezoids, trtol 20 | 334 s | 299 s | 284 s | 300 s |
+| model, tone at 300 kHz | 1.2 us | trapezoids, 25 ps steps | 757 s | 684 s | 649 s | 792 s |
+| model, gm block, each of three levels | 0.3 us | Gear, 20 ps steps | 37 to 39 s | 34 to 42 s | 30 to 41 s | 28 to 38 s |
+| model, blocker row, quiet and -15 and -12 dBm on each side | 1.0 us | Gear | | 620 to 663 s | | |
 
-Every other deck took a minute or less. The whole `.ci/run` took 44 minutes 52 s of wall time on 8 cores, of which the planted faults took 440 s. That is over the 30 minutes aimed at, and every Gear run of the whole mixer, `function` and `noise` took longer than ten minutes under that load, so signoff/pending lists both as deck_time. The runs of the blocker bench and of the model's blocker row alone add nine 1 us Gear runs at slow_cold. The tone run now takes 25 ps steps and the blocker bench shares one quiet run between its sides, both after this run, so the next run's times will differ.
+Every other deck took 90 s or less. The whole `.ci/run` took 46 minutes 36 s of wall time on 8 cores: 1968 s for the rows of signoff/quadmix.toml, 686 s for its planted faults, and under three minutes for the rest. That is over the 30 minutes aimed at, and the Gear runs, `function`, `noise` and the model's tone runs took longer than ten minutes under that load, so signoff/pending lists both as deck_time. The rows' runs add up to about 20,000 s, so every core stays busy until the last runs end, and 30 minutes would need about 40% less simulation. Half of it is the `model` bench, which holds the model to whole-mixer runs of its own at every corner and under the blocker (D2 in doc/design_review.rst). Two settings that shorten every run were tried with scratch configurations on the circuit before the common-mode fix, and not kept. A charge tolerance of 3e-14 or 1e-13 C, against the default 1e-14 C, cut a Gear run's time steps by up to 2.5 times but moved the blocker figure from -1.42 dB to -1.50 and -1.59 dB. The KLU solver saved nothing, because the PSP model takes 90% of each run.
 
 ## Documents
 

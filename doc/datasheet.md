@@ -59,37 +59,37 @@ Each buffer inverts, so the I+ switches are clocked from lo_in, and so on for ea
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit c5b6099, which ran `signoff run` on every configuration in signoff/, except the model's gain agreement after the tone run's fix, which comes from `signoff sim signoff/quadmix.toml model` at tt and fast_cold at commit 1b4bb6e and at slow_cold and slow_hot at commit 82d55e6. The source column says what was simulated. "Extracted" is the whole mixer with the drawn switch core and LO buffers extracted, and the Gm, bias and TIAs as schematic with estimated wire loads. "Model" is model/quadmix.sv with coefficients from block runs at the same corner.
+Every figure below comes from the clean-clone `.ci/run` of commit c623772, which ran `signoff run` on every configuration in signoff/. The source column says what was simulated. "Extracted" is the whole mixer with the drawn switch core and LO buffers extracted, and the Gm, bias and TIAs as schematic with estimated wire loads. "Model" is model/quadmix.sv with coefficients from block runs at the same corner.
 
 | row | limit | source | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| conversion gain, RF at the LO frequency | 12 to 16 dB | extracted | 14.58 | 13.71 | 13.62 | 15.05 | met |
-| gain change under a -12 dBm blocker 5 MHz above the LO | at least -1 dB | extracted | | -1.42 | | | not met |
-| gain change under a -12 dBm blocker 5 MHz below the LO | at least -1 dB | extracted | | -0.41 | | | met |
-| image rejection, worst of 20 mismatch seeds | at least 30 dB | extracted | 39.7 | | | | met |
+| conversion gain, RF at the LO frequency | 12 to 16 dB | extracted | 14.61 | 13.62 | 13.68 | 15.03 | met |
+| gain change under a -12 dBm blocker 5 MHz above the LO | at least -1 dB | extracted | | -0.53 | | | met |
+| gain change under a -12 dBm blocker 5 MHz below the LO | at least -1 dB | extracted | | -0.64 | | | met |
+| image rejection, worst of 20 mismatch seeds | at least 30 dB | extracted | 38.7 | | | | met |
 | TIA -3 dB bandwidth, 888 / 1210 ohm core source | 0.9 to 1.8 MHz | schematic | 1.269 / 1.275 | 1.058 / 1.063 | 1.037 / 1.043 | 1.577 / 1.584 | met |
-| input-referred noise at 300 kHz, .noise estimate | at most 4.0 nV/rtHz | extracted | 3.92 | | | | met |
+| input-referred noise at 300 kHz, .noise estimate | at most 4.0 nV/rtHz | extracted | 3.91 | | | | met |
 | power with the LO running | at most 18 mW | extracted | 16.96 | | | | met |
-| gain at 300 kHz offset | 12 to 16 dB | extracted | 14.48 | | | | met |
-| sideband ratio of I + jQ at 300 kHz offset | at least 30 dB | extracted | 48.7 | 49.8 | 57.0 | 55.8 | met |
-| TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | schematic | 77.4 / 75.6 | 80.3 / 78.5 | 80.0 / 77.9 | 74.7 / 73.2 | met |
-| TIA common-mode phase margin | at least 45 deg | schematic | 70.9 | 72.3 | 78.1 | 69.2 | met |
+| gain at 300 kHz offset | 12 to 16 dB | extracted | 14.50 | | | | met |
+| sideband ratio of I + jQ at 300 kHz offset | at least 30 dB | extracted | 47.7 | 45.8 | 64.0 | 43.4 | met |
+| TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | schematic | 77.3 / 75.6 | 80.3 / 78.5 | 80.0 / 77.8 | 74.7 / 73.2 | met |
+| TIA common-mode phase margin | at least 45 deg | schematic | 71.0 | 72.4 | 78.2 | 69.4 | met |
 | bias start-up | at most 20 us | extracted | 1.32 | 1.59 | 1.71 | 1.17 | met |
-| model gain against the transistors at 300 kHz | at most 0.5 dB | model against extracted | 0.06 | 0.04 | 0.12 | 0.04 | met |
-| model IIP3, tones at 5.3 and 10.3 MHz | at least -4 dBm | model | 6.90 | 4.81 | 6.36 | 7.12 | met |
-| model IIP3, stretch | at least 0 dBm | model | 6.90 | 4.81 | 6.36 | 7.12 | met |
-| noise, stretch | at most 3.0 nV/rtHz | extracted | 3.92 | | | | not met |
+| model gain against the transistors at 300 kHz | at most 0.5 dB | model against extracted | 0.11 | 0.03 | 0.18 | 0.10 | met |
+| model IIP3, tones at 5.3 and 10.3 MHz | at least -4 dBm | model | 6.88 | 4.81 | 6.49 | 7.11 | met |
+| model IIP3, stretch | at least 0 dBm | model | 6.88 | 4.81 | 6.49 | 7.11 | met |
+| noise, stretch | at most 3.0 nV/rtHz | extracted | 3.91 | | | | not met |
 | least gap between adjacent LO windows | at least 0 ps | extracted | 18.94 | 34.61 | 33.71 | 11.35 | met |
 | least gap between adjacent LO windows, worst of 20 mismatch seeds | at least 0 ps | extracted | | | | 5.40 | met |
 | supply current with en low and the LO running | at most 10 uA | extracted | 1.39 | 0.12 | 1.90 | 1.35 | met |
-| TIA output fall over an in-band DC sweep | at most 5 mV | schematic | | 0 | | | met |
+| TIA output fall over an in-band DC sweep | at most 5 mV | schematic | | 3.06 | | | met |
 | model's cubic fit against the gm block's own IIP3 | at most 1 dB | model against schematic | 0.18 | 0.14 | 0.20 | 0.15 | met |
-| model's gain change against the transistors' under a -12 dBm blocker, worse of the two sides | at most 0.3 dB | model against extracted | | 0.08 | | | met |
+| model's gain change against the transistors' under a -12 dBm blocker, worse of the two sides | at most 0.3 dB | model against extracted | | 0.06 | | | met |
 | closed-path on-resistance of the core | at most 70 ohm | drawn core | 38.7 | 64.7 | 66.7 | 28.0 | met |
 
-The model rows judge the model without the core's blocker terms, which the bench fits only in its run for the blocker row. With them, the model's IIP3 at slow_cold reads -3.17 dBm (Model, below).
+The model rows judge the model without the core's blocker terms, which the bench fits only in its run for the blocker row. With them, the model's IIP3 at slow_cold reads 4.11 dBm (Model, below).
 
-The blocker row above the LO is the one binding row not met. At slow_cold the same blocker current enters the core on both sides, and the loss above the LO is larger because the TIAs' output common mode moves at twice the blocker offset (doc/failures.md). It stays open after six recorded design attempts, which signoff/pending lists. The sideband ratio is taken without mismatch and moves with the integration method, so it shows the quadrature order with margin, and the image from mismatch is the image-rejection row.
+Every row of the specification is met, and only the noise stretch row is not. The blocker loss was once larger above the LO than below it, because the op-amps' common-mode loop read each output through a sense device of its own and turned the blocker's differential swing into a false common mode (doc/failures.md). The sideband ratio is taken without mismatch and moves with the integration method, so it shows the quadrature order with margin, and the image from mismatch is the image-rejection row.
 
 ## Main curves
 
@@ -101,18 +101,18 @@ The TIA's transimpedance with the core's highest baseband source resistance, 121
 
 ![gain change against blocker level](plots/blocker_desense.png)
 
-The gain change of a -40 dBm wanted tone at the LO against the level of a blocker 5 MHz from the LO, at slow_cold (`make plot_blocker`). The curves are the model on each side, with the coefficients of the `model` run at commit fafd1f9 (doc/model_sweep.csv). The squares are Gear runs of the whole mixer with the extracted core and buffers, blocker above the LO, from `signoff sim studies/by_hand.toml blocker_levels --corner slow_cold` at commit fafd1f9.
+The gain change of a -40 dBm wanted tone at the LO against the level of a blocker 5 MHz from the LO, at slow_cold (`make plot_blocker`). The curves are the model on each side, with the coefficients of the bench's blocker-row run, which carry the core's terms (doc/model_sweep.csv). The squares are Gear runs of the whole mixer with the extracted core and buffers, blocker above the LO, from `signoff sim studies/by_hand.toml blocker_levels --corner slow_cold`. Both runs were made at commit 4e5ed8d, and the curves were redrawn at commit 7dac2e3 once the target took the blocker-row coefficients.
 
 | blocker above the LO | -18 dBm | -15 dBm | -12 dBm | -9 dBm |
 |---|---|---|---|---|
-| transistors, dB | -0.46 | -0.86 | -1.54 | -2.81 |
-| model, read from its 2 dB sweep, dB | -0.43 | -0.88 | -1.74 | -3.63 |
+| transistors, dB | -0.08 | -0.25 | -0.56 | -1.30 |
+| model, dB | -0.13 | -0.26 | -0.50 | -1.03 |
 
-The model follows the transistors within 0.2 dB up to -12 dBm, the level that the model_blocker_agreement row judges, and overstates the loss beyond it, by 0.8 dB at -9 dBm. The model's loss grows with the blocker's power, and the transistors' a little more slowly, by a factor of about 1.8 for each 3 dB.
+The model follows the transistors within 0.06 dB up to -12 dBm, the level that the model_blocker_agreement row judges, and understates the loss beyond it, by 0.27 dB at -9 dBm. On the transistors the loss reaches 1 dB near -10 dBm.
 
 ![image rejection](plots/image_rejection.png)
 
-Image rejection of each of the 20 fixed-seed mismatch samples at tt (`make plot_image`, the `iq_mismatch` bench), from the mismatched LO path and TIA gains. The worst, seed 9, reads 39.5 dB in the plot's own run, before the LO lines were shielded, and 39.7 dB in the clean-clone run of commit c5b6099.
+Image rejection of each of the 20 fixed-seed mismatch samples at tt (`make plot_image`, the `iq_mismatch` bench), from the mismatched LO path and TIA gains. The worst, seed 9, reads 39.5 dB in the plot's own run, before the LO lines were shielded, and 38.7 dB in the clean-clone run of commit c623772, after the op-amps took one common-mode sense node.
 
 ![noise](plots/noise.png)
 
