@@ -149,7 +149,7 @@ Fix attempted, three more times (attempts 4 to 6 of the blocker row):
 
 None was kept. Each lowers the symmetric part of the loss but enlarges the part that flips sign with the side, and the row above the LO stayed near -1.35 dB. On copies of the op-amp, `tia_common_mode` read 6.6 mV of ripple with twice the output stage's quiescent current, for 4.6 mA more supply current for the two TIAs, and 5.9 mV with a class-AB replica twice as strong, for 3.1 mA more.
 
-Three more changes to the output stage, tried on copies of the op-amp with `tia_common_mode` at slow_cold, each raised the ripple. A replica of the other side's NMOS current that raises each PMOS current read 13 to 34 mV, the same replica lowering it read 20 to 30 mV, and a fast common-mode pair on the PMOS gates, AC-coupled to the outputs' mean, read 12 mV. None was kept.
+Three more changes to the output stage, tried on copies of the op-amp with `tia_common_mode` at slow_cold, each raised the ripple. A replica of the other side's NMOS current that raises each PMOS current read 13 to 34 mV, the same replica lowering it read 20 to 30 mV, and a fast common-mode pair on the PMOS gates, AC-coupled to the outputs' mean, read 12 to 13 mV. None was kept.
 
 The class-AB stage was not the source. A probe of `tia_common_mode` at slow_cold took the ripple at twice the offset at the main nodes of the I op-amp. The output devices' currents summed to a common-mode ripple of only 33 uA, because the PMOS and the NMOS rectify with the same sign and their shares cancel at the output. The common-mode loop itself carried the ripple: the cmfb node moved by 9.1 mV at 10 MHz. Each output had its own sense divider and its own sense device, and the two sense devices share a tail in weak inversion. Each divider passes half of its output's 104 mV blocker swing to its sense gate, where the pair's exponential law turns it into a false common mode at twice the offset, and the loop drove the outputs to cancel a common mode that was not there. That is also why the stronger loop of attempt 5 made it worse.
 
