@@ -82,7 +82,7 @@ XNen enable_n nbias vss vss sg13_lv_nmos w=2u l=1u ; 10 uA, pulls the switch gat
 * Both outputs meet at one divider node, so the sense device sees their mean and none of the
 * differential swing. With a divider node and a sense device for each output, the exponential
 * law of the sense pair turned a blocker's differential swing into a false common mode at twice
-* its offset, 11 mV at the outputs under a -12 dBm blocker at slow_cold.
+* its offset, 11 mV at the outputs in tia_common_mode at slow_cold with 0.5 mA of baseband blocker.
 XRlo_p out_p sense vss rppd w=0.5u l=78u b=0 ; 40 kohm, with XRlo_n the mean of the outputs
 XRlo_n out_n sense vss rppd w=0.5u l=78u b=0 ; 40 kohm
 XRhi_p sense cmfb_supply vss rppd w=0.5u l=78u b=0 ; 40 kohm, halves the way to vdd

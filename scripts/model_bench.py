@@ -29,8 +29,8 @@ GM_START_S = 100e-9
 # whole-mixer runs
 # The small in-band level sets the core's loss. The large one follows it, at the drive that would
 # give 1.2 V at the output without a limit, 2.8 to 5.8 dB above where the TIA's output stops
-# rising in a DC sweep (0.61 V at slow_hot to 0.87 V at fast_cold), and sets that limit. The tone
-# run at -40 dBm is the transistor gain that the model is held to.
+# rising in the inband_level sweep (0.61 V at slow_hot to 0.87 V at fast_cold), and sets that
+# limit. The tone run at -40 dBm is the transistor gain that the model is held to.
 SMALL_DBM = -30
 LARGE_OUTPUT_V = 1.2
 COMPARE_DBM = -40
