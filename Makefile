@@ -5,8 +5,9 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/layout/switch_core.gds build/layout/lo_buffer.gds
-EXTRACTED := build/extracted/switch_core.merged.spice build/extracted/lo_buffer.merged.spice
+BLOCKS := switch_core lo_buffer bias gm opamp tia_feedback
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
+EXTRACTED := $(BLOCKS:%=build/extracted/%.merged.spice)
 PLOT := $(PYTHON) scripts/datasheet_plots.py
 RESPONSE_SIM := signoff sim $(CONFIG) tia_ac --corner tt,slow_cold,fast_cold -j 2 --out build/plots/tia_ac
 IMAGE_SIM := signoff sim $(CONFIG) iq_mismatch --corner tt --samples 20 -j 2 --out build/plots/iq_mismatch
@@ -48,6 +49,10 @@ build/extracted/%.merged.spice: build/layout/%.gds scripts/merge_fingers.py
 pictures: layout
 	$(KLAYOUT_PYTHON) scripts/layout_picture.py build/layout/switch_core.gds doc/switch_core.png --width 1200 --height 330
 	$(KLAYOUT_PYTHON) scripts/layout_picture.py build/layout/lo_buffer.gds doc/lo_buffer.png --width 800 --height 450
+	$(KLAYOUT_PYTHON) scripts/layout_picture.py build/layout/gm.gds doc/gm.png --width 800 --height 470
+	$(KLAYOUT_PYTHON) scripts/layout_picture.py build/layout/opamp.gds doc/opamp.png --width 600 --height 730
+	$(KLAYOUT_PYTHON) scripts/layout_picture.py build/layout/tia_feedback.gds doc/tia_feedback.png --width 1000 --height 470
+	$(KLAYOUT_PYTHON) scripts/layout_picture.py build/layout/bias.gds doc/bias.png --width 600 --height 490
 
 # draw the datasheet's plots into doc/plots and remake the layout pictures beside them
 # Each plot's simulations use two cores at most, so the plots are made one after another.

@@ -16,9 +16,11 @@ Xfeedback 0 in_p in_n out_p out_n tia_feedback
 * mixer core baseband source
 Xsource in_p in_n core_source
 
-* loads
+* loads, with the output lines of tia.spice
 Cload_p out_p 0 2p
 Cload_n out_n 0 2p
+XWIRE_OUT_P out_p 0 cparasitic c=30f
+XWIRE_OUT_N out_n 0 cparasitic c=30f
 
 * differential probe at the op-amp outputs
 Vprobe_p out_p amp_p dc 0 ac 0

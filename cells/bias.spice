@@ -36,7 +36,7 @@ XNhold flat_bias en_b vss vss sg13_lv_nmos w=1u l=0.13u ; pulls flat_bias to vss
 * current.
 XPfeed flat_bias pbias vdd vdd sg13_lv_pmos w=1u l=1u ; 1/20 of XMP1, 2.2 uA at tt
 XNsense flat_bias flat_reference flat_source vss sg13_lv_nmos w=20u l=1u ng=8 ; as XMN1, deep weak inversion for a steep fall with temperature
-XRsource flat_source vss vss rppd w=0.5u l=200u b=0 ; about 100 kohm, 0.2 V at tt, nearly half the reference voltage
+XRsource flat_source vss vss rppd w=0.5u l=200u b=0 ; about 100 kohm, 0.22 V at tt, nearly half the reference voltage
 XRreference flat_reference vss vss rppd w=0.5u l=160u b=0 ; about 80 kohm, 5.6 uA at tt
 XNdrive flat_return flat_bias vss vss sg13_lv_nmos w=2.5u l=4u ; one output finger, long to hold XNsense in saturation at fast_hot_low
 XPdiode flat_return flat_return vdd vdd sg13_lv_pmos w=4u l=1u ; mirror input, long for matching
@@ -45,11 +45,11 @@ XCflat flat_bias vss cap_cmim w=26u l=26u ; 1 pF, dominant pole, over 80 degrees
 
 * output mirrors
 XMO1 gm_mirror nbias vss vss sg13_lv_nmos w=27.5u l=1u ng=11 ; 2.75 units, 3.3 mA per pair side at tt
-XMO2 tia_i_mirror flat_bias vss vss sg13_lv_nmos w=10u l=4u ng=4 ; four XNdrive fingers, 20 uA at tt
+XMO2 tia_i_mirror flat_bias vss vss sg13_lv_nmos w=10u l=4u ng=4 ; four XNdrive fingers, 22 uA at tt
 XMO3 tia_q_mirror flat_bias vss vss sg13_lv_nmos w=10u l=4u ng=4 ; as XMO2
 
 * output switches
 XMS1 gm_bias en gm_mirror vss sg13_lv_nmos w=5u l=0.13u ; short channel, leaks far below 1 nA when off
-XMS2 tia_i_bias en tia_i_mirror vss sg13_lv_nmos w=2u l=0.13u ; small drop at 20 uA, leaks far below 1 nA when off
+XMS2 tia_i_bias en tia_i_mirror vss sg13_lv_nmos w=2u l=0.13u ; small drop at 22 uA, leaks far below 1 nA when off
 XMS3 tia_q_bias en tia_q_mirror vss sg13_lv_nmos w=2u l=0.13u ; as XMS2
 .ends bias

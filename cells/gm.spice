@@ -37,11 +37,4 @@ XRLN vdd drain_n vss rppd w=1u l=5.06u b=0 ; as XRLP
 XCCP drain_p out_p cap_cmim w=73u l=73u ; 8 pF, 22 ohm at 920 MHz
 XCCN drain_n out_n cap_cmim w=73u l=73u ; as XCCP
 
-* estimated wire loads
-XWGP gate_p vss cparasitic c=10f ; about 50 um of gate line
-XWGN gate_n vss cparasitic c=10f ; about 50 um of gate line
-XWDP drain_p vss cparasitic c=20f ; about 100 um of drain line
-XWDN drain_n vss cparasitic c=20f ; about 100 um of drain line
-XWOP out_p vss cparasitic c=20f ; about 100 um to the core
-XWON out_n vss cparasitic c=20f ; about 100 um to the core
 .ends gm

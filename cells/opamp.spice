@@ -112,14 +112,4 @@ XPref ref_drain ref_drain vdd vdd sg13_lv_pmos w=8u l=0.5u ; 40 uA
 XPcmfb cmfb ref_drain vdd vdd sg13_lv_pmos w=8u l=0.5u ; 1:1 into the cmfb diode
 XNcmfb cmfb cmfb vss vss sg13_lv_nmos w=4.8u l=2u ng=2 ; 40 uA, trim fingers
 
-* estimated wire loads
-XCw_first_p first_p vss cparasitic c=40f ; wide pair drains and compensation
-XCw_first_n first_n vss cparasitic c=40f ; wide pair drains and compensation
-XCw_out_p out_p vss cparasitic c=60f ; output line to RF, CF and the pin
-XCw_out_n out_n vss cparasitic c=60f ; output line to RF, CF and the pin
-XCw_tail tail vss cparasitic c=60f ; tail under a 4000 um pair
-XCw_in_p in_p vss cparasitic c=30f ; input line from the core
-XCw_in_n in_n vss cparasitic c=30f ; input line from the core
-XCw_cmfb cmfb vss cparasitic c=20f ; trim gate line
-
 .ends opamp

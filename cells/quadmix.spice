@@ -27,6 +27,12 @@ XWIRE_RF_N core_rf_n vss cparasitic c=30f ; about 150 um from the coupling capac
 * switch core
 Xcore vss core_rf_p core_rf_n gate_ip gate_in gate_qp gate_qn core_ip core_in core_qp core_qn switch_core
 
+* baseband lines between the drawn core and the op-amps, estimated
+XWIRE_BB_IP core_ip vss cparasitic c=30f ; about 150 um from the core's baseband pin to the op-amp input
+XWIRE_BB_IN core_in vss cparasitic c=30f ; about 150 um
+XWIRE_BB_QP core_qp vss cparasitic c=30f ; about 150 um
+XWIRE_BB_QN core_qn vss cparasitic c=30f ; about 150 um
+
 * I and Q transimpedance stages
 Xtia_i vdd vss core_ip core_in bb_ip bb_in tia_i_bias tia
 Xtia_q vdd vss core_qp core_qn bb_qp bb_qn tia_q_bias tia

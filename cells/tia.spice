@@ -1,25 +1,12 @@
 * Baseband transimpedance amplifier
 .include opamp.spice
+.include tia_feedback.spice
 
 .subckt tia vdd vss in_p in_n out_p out_n bias
 Xamp vdd vss in_p in_n out_p out_n bias opamp
 Xfeedback vss in_p in_n out_p out_n tia_feedback
+
+* output lines between the drawn op-amp and feedback network, estimated
+XWIRE_OUT_P out_p vss cparasitic c=30f ; about 150 um from the op-amp output to the network and the pin
+XWIRE_OUT_N out_n vss cparasitic c=30f ; about 150 um
 .ends tia
-
-* The feedback network is a subcircuit of its own so that the loop bench can open it at the
-* op-amp outputs.
-.subckt tia_feedback vss in_p in_n out_p out_n
-
-* feedback
-XRf_p in_p out_n vss rppd w=4u l=13.73u b=0 ; 900 ohm, sets the gain
-XRf_n in_n out_p vss rppd w=4u l=13.73u b=0 ; 900 ohm
-XCf_p in_p out_n cap_cmim w=300u l=300u ; 135 pF, 1.3 MHz with RF
-XCf_n in_n out_p cap_cmim w=300u l=300u ; 135 pF
-
-* input common-mode return
-XRcm_p in_p vss vss rppd w=4u l=20.74u b=0 ; 1.35 kohm, inputs at 0.6 of the output level
-XRcm_n in_n vss vss rppd w=4u l=20.74u b=0 ; 1.35 kohm
-
-* input filter
-XCin in_p in_n cap_cmim w=73u l=73u ; 8 pF
-.ends tia_feedback

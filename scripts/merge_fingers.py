@@ -53,7 +53,11 @@ def merge(text, models, names=None):
             continue
 
         # read one finger
+        # A dummy with every terminal on one net carries nothing, so it is dropped, as LVS drops it.
         name, drain, gate, source, bulk, model = words[:6]
+        if drain == gate == source == bulk:
+            merged_count += 1
+            continue
         parameters = {}
         for word in words[6:]:
             if "=" not in word:
@@ -75,9 +79,7 @@ def merge(text, models, names=None):
         key = (model, drain, gate, source, bulk, parameters["w"], others)
         groups.setdefault(key, []).append((name, parameters))
         merged_count += 1
-    if merged_count == 0:
-        raise NetlistError(f"the netlist holds no instance of {', '.join(models)}")
-    return "\n".join(output) + "\n"
+    return "\n".join(output) + "\n", merged_count
 
 
 def schematic_names(text, models):
@@ -94,6 +96,105 @@ def schematic_names(text, models):
         key = (model, frozenset((drain, source)), gate, bulk, round(parse_value(length) * 1e9))
         names[key] = None if key in names else name
     return {key: name for key, name in names.items() if name}
+
+
+def passive_key(words, passives):
+    """Key of a kit resistor or capacitor by model, its two ends in either order, any further nets, width and length."""
+    model_index = next((index for index, word in enumerate(words) if word in passives), None)
+    if model_index is None or model_index < 3:
+        return None
+    nets = words[1:model_index]
+    sizes = {}
+    for word in words[model_index + 1:]:
+        key, _, value = word.partition("=")
+        if key.lower() in ("w", "l") and value:
+            sizes[key.lower()] = round(parse_value(value) * 1e9)
+    if len(sizes) != 2:
+        return None
+    return (words[model_index], frozenset(nets[:2]), tuple(nets[2:]), sizes["w"], sizes["l"])
+
+
+def schematic_passives(text, passives):
+    """Instance names of a schematic's resistors and capacitors, where their key is unique."""
+    names = {}
+    for line in logical_lines(text):
+        words = line.split(";")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        key = passive_key(words, passives)
+        if key is not None:
+            names[key] = None if key in names else words[0]
+    return {key: name for key, name in names.items() if name}
+
+
+def merge_passives(text, passives, widened=("rppd",)):
+    """One instance for each group of equal resistors or capacitors on the same nets, such as a capacitor's units.
+
+    Parallel resistor units become one resistor of their summed width, as the schematic draws it,
+    and capacitor units one instance with m. The kit draws one mismatch sample for either, as for
+    the schematic's single device.
+    """
+    lines = []
+    groups = OrderedDict()
+    count = 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x") or not any(word in passives for word in words):
+            lines.append(line)
+            continue
+        if any(word.lower().startswith("m=") for word in words):
+            raise NetlistError(f"{words[0]}: already holds several copies")
+        count += 1
+        key = tuple(words[1:])
+        if key not in groups:
+            groups[key] = [words[0], 0, len(lines)]
+            lines.append(None)
+        groups[key][1] += 1
+    for key, (name, copies, index) in groups.items():
+        words = list(key)
+        if copies > 1 and any(word in widened for word in words):
+            words = [f"w={parse_value(word[2:]) * copies:.6g}" if word.lower().startswith("w=") else word for word in words]
+        elif copies > 1:
+            words.append(f"m={copies}")
+        lines[index] = " ".join([name, *words])
+    return "\n".join(lines) + "\n", count
+
+
+def ground_couplings(text, ground, smallest):
+    """Put each wiring capacitor under `smallest` between two signal nets on the ground net at both ends.
+
+    The half at the first net keeps the capacitor's name, which benches probe to refuse a schematic.
+
+    Hundreds of such capacitors below a femtofarad slowed every factorisation of the default
+    solver by twenty times, and the KLU solver, which is not slowed, cannot run .noise.
+    """
+    lines = []
+    moved = 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0][:1] in "Cc" and ground not in words[1:3] and "0" not in words[1:3]:
+            value = parse_value(words[3])
+            if value < smallest:
+                lines += [f"{words[0]} {words[1]} {ground} {value:.6g}", f"{words[0]}b {words[2]} {ground} {value:.6g}"]
+                moved += 1
+                continue
+        lines.append(line)
+    return "\n".join(lines) + "\n", moved
+
+
+def name_passives(text, names, passives):
+    """Rename each resistor or capacitor that matches one of the schematic's alone, so that probes by name reach it."""
+    lines = []
+    used = set()
+    for line in text.splitlines():
+        words = line.split()
+        key = passive_key(words, passives) if words and words[0].lower().startswith("x") else None
+        name = names.get(key) if key is not None else None
+        if name is not None and name not in used:
+            used.add(name)
+            line = " ".join([name] + words[1:])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def emit(groups, names):
@@ -116,13 +217,16 @@ def emit(groups, names):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="merge parallel MOS fingers of an extracted netlist into multi-finger instances")
+    parser = argparse.ArgumentParser(description="merge parallel MOS fingers of an extracted netlist into multi-finger instances, and equal parallel resistors and capacitors into one instance with m")
     parser.add_argument("source", help="netlist written by signoff extract")
     parser.add_argument("target", help="netlist to write")
     parser.add_argument("--model", action="append", default=[], help="MOS model to merge (repeatable)")
     parser.add_argument("--schematic", help="schematic whose instance names the merged devices take, so that probes by name reach them")
+    parser.add_argument("--ground", default="vss", help="ground net of the subcircuit")
+    parser.add_argument("--smallest-coupling", type=float, default=1e-15, help="coupling capacitors below this, in F, go to ground at both ends")
     arguments = parser.parse_args(argv)
     models = arguments.model or ["sg13_lv_nmos", "sg13_lv_pmos"]
+    passives = ["cap_cmim", "rppd"]
 
     # read, merge and write
     print(f"merge_fingers: reading {arguments.source}", file=sys.stderr)
@@ -131,21 +235,29 @@ def main(argv=None):
             text = handle.read()
     except OSError as error:
         raise NetlistError(f"{arguments.source}: {error.strerror}") from None
-    names = {}
+    names, passive_names = {}, {}
     if arguments.schematic:
         try:
             with open(arguments.schematic) as handle:
-                names = schematic_names(handle.read(), models)
+                schematic = handle.read()
         except OSError as error:
             raise NetlistError(f"{arguments.schematic}: {error.strerror}") from None
-    merged = merge(text, models, names)
+        names = schematic_names(schematic, models)
+        passive_names = schematic_passives(schematic, passives)
+    merged, transistors = merge(text, models, names)
+    merged, resistors_and_capacitors = merge_passives(merged, passives)
+    if transistors + resistors_and_capacitors == 0:
+        raise NetlistError(f"the netlist holds no instance of {', '.join(models + passives)}")
+    merged = name_passives(merged, passive_names, passives)
+    merged, grounded = ground_couplings(merged, arguments.ground, arguments.smallest_coupling)
     before = sum(1 for line in logical_lines(text) if line.split()[:1] and line.split()[0].lower().startswith("x"))
     after = sum(1 for line in merged.splitlines() if line.split()[:1] and line.split()[0].lower().startswith("x"))
     with open(arguments.target, "w") as handle:
         handle.write(merged)
-    named = sum(1 for line in merged.splitlines() if line.split()[:1] and line.split()[0] in names.values())
-    print(f"merge_fingers: {before} instances became {after}, {named} named as in the schematic, written to {arguments.target}",
-          file=sys.stderr)
+    schematic_instances = set(names.values()) | set(passive_names.values())
+    named = sum(1 for line in merged.splitlines() if line.split()[:1] and line.split()[0] in schematic_instances)
+    print(f"merge_fingers: {before} instances became {after}, {named} named as in the schematic, "
+          f"{grounded} couplings under {arguments.smallest_coupling:g} F put on {arguments.ground}, written to {arguments.target}", file=sys.stderr)
 
 
 if __name__ == "__main__":

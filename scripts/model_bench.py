@@ -34,8 +34,8 @@ GM_START_S = 100e-9
 SMALL_DBM = -30
 LARGE_OUTPUT_V = 1.2
 COMPARE_DBM = -40
-TONE_START_S = 0.3e-6
-TONE_STOP_S = 1.2e-6
+TONE_START_S = 0.2e-6
+TONE_STOP_S = 1.05e-6
 
 # whole-mixer blocker runs, only for the blocker agreement row
 # The runs at the fit level set the core's blocker terms on each side, and those at the compare
@@ -376,8 +376,9 @@ def main():
             for side, offset in SIDES.items():
                 jobs[f"{level}_{side}"] = (blocker_run, base, top, f"{-dbm}dbm_{side}", dbm, offset)
         jobs["quiet"] = (blocker_run, base, top, "quiet", None, BLOCKER_OFFSET_HZ)
-    workers = int(os.environ.get("MODEL_BENCH_WORKERS", "0")) or len(jobs) + 4
-    log(f"{len(jobs) + 4} runs on {workers} workers")
+    runs = len(jobs) + (3 if blocker_runs else 4)
+    workers = int(os.environ.get("MODEL_BENCH_WORKERS", "0")) or runs
+    log(f"{runs} runs on {workers} workers")
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(*job) for name, job in jobs.items()}
         small = pool.submit(level_run, base, top, "small", model_fit.emf_peak(SMALL_DBM))
@@ -387,15 +388,21 @@ def main():
             return level_run(base, top, "large", model_fit.emf_peak(SMALL_DBM) * LARGE_OUTPUT_V / abs(small_level))
 
         large = pool.submit(large_level)
-        compare = pool.submit(tone_run, base, top)
+
+        # leave out the tone run in the blocker row's runs
+        # The gain rows read it in the corner's own runs, so here it would only add 1.2 us of whole mixer.
+        compare = None if blocker_runs else pool.submit(tone_run, base, top)
 
         def blocks():
             return gm_runs(base, top, small.result()[2]), tia_run(base, top)
 
         block = pool.submit(blocks)
-        wait_for(list(futures.values()) + [small, large, compare, block])
+        wait_for(list(futures.values()) + [small, large, block] + ([compare] if compare else []))
     (small_amplitude, small_level, core_input), (large_amplitude, large_level, _) = small.result(), large.result()
-    compare_amplitude, transistor_gain = compare.result()
+    if compare:
+        compare_amplitude, transistor_gain = compare.result()
+    else:
+        compare_amplitude, transistor_gain = small_amplitude * model_fit.emf_peak(COMPARE_DBM) / model_fit.emf_peak(SMALL_DBM), None
     gm_levels, (tia_gain, tia_pole, tia_fit_error) = block.result()
     log(f"core input impedance {core_input.real:.1f}{core_input.imag:+.1f}j ohm per side")
 
@@ -480,9 +487,10 @@ def main():
     print(f"tia_limit_v = {coefficients['tia_limit_v']:.4f}")
     print(f"large_level_dbm = {model_fit.available_dbm(large_amplitude / (small_amplitude / model_fit.emf_peak(SMALL_DBM))):.3f}")
     print(f"inband_compression_db = {20 * math.log10(abs(large_level) / large_amplitude / abs(small_gain)):.4f}")
-    print(f"transistor_gain_db = {20 * math.log10(transistor_gain):.4f}")
     print(f"model_gain_db = {20 * math.log10(model_gain):.4f}")
-    print(f"gain_error_db = {abs(20 * math.log10(model_gain / transistor_gain)):.4f}")
+    if transistor_gain:
+        print(f"transistor_gain_db = {20 * math.log10(transistor_gain):.4f}")
+        print(f"gain_error_db = {abs(20 * math.log10(model_gain / transistor_gain)):.4f}")
     print(f"iip3_dbm = {iip3:.3f}")
     if blocker_runs:
         for side in SIDES:

@@ -74,3 +74,47 @@ def test_merged_devices_take_schematic_names(tmp_path):
     assert done.returncode == 0, done.stderr
     names = sorted(line.split()[0] for line in (tmp_path / "merged.spice").read_text().splitlines() if line.startswith("X"))
     assert names == ["X5", "XSWITCH_A", "XSWITCH_B"]
+
+
+def test_passives_take_schematic_names_where_unique(tmp_path):
+    print("merge_fingers: a capacitor and a resistor named as in the schematic, unmatched ones keep their names")
+    done = subprocess.run([sys.executable, SCRIPT, str(CASES / "passives_extracted.spice"), str(tmp_path / "merged.spice"),
+                           "--schematic", str(CASES / "passives_schematic.spice")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    names = {line.split()[0]: line.split()[1:3] for line in (tmp_path / "merged.spice").read_text().splitlines() if line.startswith("X")}
+    assert names["XCOUPLE"] == ["b", "a"]
+    assert names["XFILTER_A"] == ["a", "vss"]
+    assert names["XFILTER_B"] == ["b", "vss"]
+    assert names["XSERIES"] == ["b", "c"]
+    assert names["X7"] == ["c", "vss"]
+
+
+def test_shorted_dummies_are_dropped(tmp_path):
+    print("merge_fingers: a dummy with every terminal on vss is left out")
+    source = tmp_path / "dummy.spice"
+    source.write_text((CASES / "fingers_extracted.spice").read_text().replace(".ends", "X9 vss vss vss vss sg13_lv_nmos w=3u l=0.13u pre_layout=0\n.ends"))
+    done = run(source, tmp_path / "merged.spice")
+    assert done.returncode == 0, done.stderr
+    text = (tmp_path / "merged.spice").read_text()
+    assert "vss vss vss vss" not in text
+    assert len([line for line in text.splitlines() if line.startswith("X")]) == 3
+
+
+def test_parallel_units_become_one_device(tmp_path):
+    print("merge_fingers: four resistor units become one of their summed width, two capacitor units one with m=2")
+    done = subprocess.run([sys.executable, SCRIPT, str(CASES / "passives_extracted.spice"), str(tmp_path / "merged.spice"),
+                           "--schematic", str(CASES / "passives_schematic.spice")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = {line.split()[0]: line for line in (tmp_path / "merged.spice").read_text().splitlines() if line.startswith("X")}
+    assert "w=3.2e-05" in lines["XWIDE"] and "m=" not in lines["XWIDE"]
+    assert not any(name in lines for name in ("X10", "X11", "X12", "X14"))
+    assert lines["X13"].endswith("m=2")
+
+
+def test_small_couplings_go_to_ground(tmp_path):
+    print("merge_fingers: a 0.4 fF coupling goes to vss at both ends, a 2 fF one stays")
+    done = run(CASES / "passives_extracted.spice", tmp_path / "merged.spice")
+    assert done.returncode == 0, done.stderr
+    text = (tmp_path / "merged.spice").read_text()
+    assert "C0 a vss 4e-16" in text and "C0b b vss 4e-16" in text and "C0 a b" not in text
+    assert "C1 a c 2f" in text

@@ -19,27 +19,28 @@ print core_wiring_ff
 option method=trap
 
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) i(vsupply)
-tran 1n 1.2u 0 25p
+tran 1n 1.05u 0 25p
 
 * check the stop time
 let t_end = time[length(time)-1]
-if t_end < 1.199e-6
+if t_end < 1.049e-6
   echo "error: the tone run stopped at $&t_end s"
 end
 
 * RF amplitude over the analysis window
-* The window from 0.3 us to 1.2 us holds 0.27 of a period of the 300 kHz tone, which the bench
-* fits by least squares together with a level and the TIA's settling tail.
+* The window from 0.2 us to 1.05 us holds 0.255 of a period of the 300 kHz tone, which the bench
+* fits by least squares together with a level and the TIA's settling tail. Against the window from
+* 0.3 us to 1.2 us it read the gain 0.003 to 0.024 dB higher in the runs of commit c623772.
 let rf_in = v(rf_p) - v(rf_n)
 let rf_sine = rf_in * sin(2*pi*rf_freq*time)
 let rf_cosine = rf_in * cos(2*pi*rf_freq*time)
-meas tran rf_sine_area integ rf_sine from=0.3u to=1.2u
-meas tran rf_cosine_area integ rf_cosine from=0.3u to=1.2u
-let rf_amp_v = 2 * sqrt(rf_sine_area^2 + rf_cosine_area^2) / 0.9u
+meas tran rf_sine_area integ rf_sine from=0.2u to=1.05u
+meas tran rf_cosine_area integ rf_cosine from=0.2u to=1.05u
+let rf_amp_v = 2 * sqrt(rf_sine_area^2 + rf_cosine_area^2) / 0.85u
 echo "$&rf_amp_v" > rf_amplitude.txt
 
 * supply current
-meas tran supply_avg avg i(vsupply) from=0.3u to=1.2u
+meas tran supply_avg avg i(vsupply) from=0.2u to=1.05u
 let supply_ma = -supply_avg * 1e3
 if supply_ma < 5
   echo "error: the supply current of $&supply_ma mA is below the design's, so the bias is dead"

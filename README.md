@@ -9,7 +9,7 @@ mbaza-quadmix is the receive down-converter of a 920 MHz IEEE 802.15.4g SUN OFDM
  en ─► bias ─► gm, tia (I), tia (Q)
 ```
 
-Every block is a hand-written SPICE subcircuit in cells/, with the reason for each size beside the device. The switch core and the LO buffer are also drawn, by the Magic scripts in layout/, and every bench of the whole mixer simulates their extracted netlists. The Gm, the bias and the TIAs stay schematic, with estimated wire loads.
+Every block is a hand-written SPICE subcircuit in cells/, with the reason for each size beside the device. Every leaf block (bias, gm, lo_buffer, switch_core, opamp and the TIA's feedback network, tia_feedback) is also drawn, by the Magic scripts in layout/, and every bench of the whole mixer simulates their extracted netlists. Only the lines between blocks keep estimated loads, labelled at the level above (cells/quadmix.spice and cells/tia.spice), until the top level is drawn.
 
 ## Ports
 
@@ -71,7 +71,20 @@ Three faults are planted in copies of the project, each a patch in tests/faults/
 
 ## Layout
 
-The switch core and the LO buffer are drawn by layout/switch_core.tcl and layout/lo_buffer.tcl, which place the kit's Magic device generators and wire them by hand. `make layout` writes the GDS files into build/layout/, and `make extracted` extracts them through `signoff extract` and merges each device's parallel fingers into one multi-finger instance (scripts/merge_fingers.py), because Magic writes one instance per finger and that doubled the time of every whole-mixer deck.
+Every leaf block is drawn by a Magic script in layout/ that places the kit's device generators and wires them by hand. `make layout` writes the GDS files into build/layout/, and `make extracted` extracts them through `signoff extract` and writes the netlists that the whole mixer simulates (scripts/merge_fingers.py). That step merges each device's parallel fingers into one multi-finger instance, because Magic writes one instance per finger and that doubled the time of every whole-mixer deck. It also merges parallel resistor and capacitor units into the schematic's device, names every device that matches one in the schematic alone after it (so that probes by name reach it), drops dummies whose terminals all sit on one net, and puts each wiring capacitor under 1 fF between two signal nets on vss at both ends. Those couplings, hundreds of them, slowed the default solver's factorisations by twenty times, and the KLU solver, which they do not slow, cannot run .noise (doc/failures.md).
+
+Each drawn block has a configuration of its own in signoff/, which runs the kit's KLayout DRC (density and antennas aside), LVS with Magic and netgen, and one row on the block alone, chosen by what its layout can spoil.
+
+| block | configuration | row of its own | tt | slow_cold | slow_hot | fast_cold | area |
+|---|---|---|---|---|---|---|---|
+| switch_core | signoff/switch_core.toml | path on-resistance at 1 mA, at most 70 ohm | 38.7 | 64.7 | 66.7 | 28.0 | 3128 um² |
+| lo_buffer | signoff/lo_buffer.toml | least gap between adjacent windows, at least 0 ps | 21.45 | 40.86 | 39.20 | 11.85 | 411 um² |
+| gm | signoff/gm.toml | output impedance per side at 920 MHz, at least 200 ohm | 233.9 | 250.7 | 234.0 | 229.2 | 39,221 um² |
+| opamp | signoff/opamp.toml | input-referred offset in its TIA, 20 seeds at tt, at most 3 mV | 0.54 (worst seed) | | | | 73,560 um² |
+| tia_feedback | signoff/tia_feedback.toml | feedback pole, 1.0 to 1.7 MHz | 1.294 | 1.079 | 1.061 | 1.603 | 359,040 um² |
+| bias | signoff/bias.toml | op-amp bias current, 18.5 to 25 uA | 21.77 | 19.75 | 20.16 | 23.48 | 10,839 um² |
+
+These figures come from `signoff run` on each configuration in the work tree of commit COMMIT_HERE, and every configuration ended SIGNOFF PASS except signoff/tia_feedback.toml. Its DRC fails the kit's rule MIM.gR, a recommended total of 174,800 um² of MIM per chip, because the two 135 pF feedback capacitors need 184,737 um². The mixer's two networks need twice that, which this architecture cannot avoid (doc/failures.md), so the item stays open in signoff/pending.
 
 ![switch core](doc/switch_core.png)
 
@@ -81,10 +94,21 @@ The core's 16 switches, 48 um each in 16 fingers, stand in two rows with a dummy
 
 One LO buffer layout serves all four phases. Its columns are, from the left, the enable inverter, the NOR's enable devices, the NOR's LO devices, the second stage and the output stage. The output leaves on Metal3 at the right edge.
 
-| block | configuration | row of its own | area |
-|---|---|---|---|
-| switch_core | signoff/switch_core.toml | path on-resistance at 1 mA, at most 70 ohm | 3128 um² |
-| lo_buffer | signoff/lo_buffer.toml | least gap between adjacent windows, at least 0 ps | 411 um² |
+![Gm](doc/gm.png)
+
+The Gm's input pair stands in two rows of eight-finger units, ABBAABBA over BAABBAAB, with dummies at the row ends, and the PMOS feeds above it in the same way. The degeneration halves are eight units in one row under the pair, and the feed resistors eight units under the supply rail, each interleaved ABBAABBA. The drains run in the channel between the pair's rows, and every line of the pair is 3.4 um wide, twice the width that 3.3 mA needs. The output coupling capacitors sit on the left edge, where out_p and out_n face the core's RF pins, and the input coupling capacitors on the right edge beside rf_p and rf_n. Each drain carries 169 fF of wiring, so the drawn Gm's output impedance is about 20% below the schematic's.
+
+![op-amp](doc/opamp.png)
+
+The op-amp's input pair is one common-centroid array of ten-finger units in ABBA rows with dummies, beside its tail. The first-stage loads, the trim loads and the output stages are mirrored left and right about the centre line, the p side on one half and the n side on the other, and so are the Miller capacitors, each drawn as two units under the kit's largest MIM, and the nulling resistors. The sense and reference dividers of the common-mode loop stand side by side, drawn alike. The inputs leave at the bottom edge, toward the core, and the outputs at the top, toward the feedback network. The extraction adds 2.9 pF of wiring, most of it on the tail and the pair's drains, and the TIA's differential phase margins fall by about 2 degrees against the schematic.
+
+![TIA feedback network](doc/tia_feedback.png)
+
+Each 135 pF feedback capacitor is 108 units of 28.82 um, and the 216 units stand in 9 rows of 24, placed so that both capacitors share the array's centre in both directions. The feedback and common-mode resistors are mirrored about the centre line, with the input capacitor on it. The inputs leave on the left edge and the outputs on the right.
+
+![bias](doc/bias.png)
+
+In the bias, the beta multiplier's NMOS pair and the op-amp reference's sense device are one array of four-finger units with dummies, the PMOS mirror pairs are interleaved ABBA, and the op-amp reference's drive device and its two output copies stand in one interleaved row. The long resistors are straight segments of 20 um in series, in one guard ring each. The start-up branch, the enable clamps and the output switches stand in the row beside them.
 
 DRC runs the kit's KLayout rules except density and antennas, and LVS runs Magic and netgen. signoff/switch_core.toml also holds a planted fault, two LO gates swapped in the drawn core, which LVS must refuse.
 

@@ -118,11 +118,32 @@ Image rejection of each of the 20 fixed-seed mismatch samples at tt (`make plot_
 
 The input-referred noise estimate against baseband offset at tt (`make plot_noise`, the `noise` bench). The RF part is flat, and the baseband part rises toward low offsets with the flicker noise of the op-amp's input pair. The estimate exceeds 4.0 nV/rtHz below about 230 kHz and is lowest, 3.72 nV/rtHz, near 1.3 MHz. The specification holds it at 300 kHz only. At each offset the conversion gain measured at 300 kHz is scaled by the TIA's own response there, so the curve is an estimate in the same sense as the row.
 
+## Layout
+
+Every leaf block is drawn, and the whole mixer is simulated from their extractions. The lines between blocks keep estimated loads of 30 fF each until the top level is drawn. The pictures come from `make pictures`.
+
+| block | area | what its layout holds |
+|---|---|---|
+| switch_core | 3128 um² | 16 switches in two rows, I and Q windows about one centre, each LO line between two grounded shields |
+| lo_buffer (one of four) | 411 um² | five columns from the enable inverter to the output stage, output at the right edge |
+| gm | 39,221 um² | pair, feeds and resistors interleaved about one centre with dummies, outputs on the side that faces the core |
+| opamp (one of two) | 73,560 um² | input pair in one common-centroid array, both halves mirrored about the centre line |
+| tia_feedback (one of two) | 359,040 um² | each 135 pF capacitor in 108 units, both about one centre |
+| bias | 10,839 um² | mirrors and the op-amp reference interleaved with dummies, start-up and clamps beside them |
+
+The feedback networks hold 184,737 um² of MIM each, more than the kit's recommended total for a chip (rule MIM.gR, 174,800 um²). The 1.3 MHz pole with 900 ohm needs that capacitance, so a chip that uses this block must allow for it.
+
 ![switch core](switch_core.png)
 
 ![LO buffer](lo_buffer.png)
 
-The drawn switch core (3128 um²) and one LO buffer (411 um²), from `make pictures`. The core's 16 switches stand in two rows with the I and Q windows about one centre and a dummy at each row end. Each LO line runs between two grounded shield lines, so all four carry the same wiring load. One buffer layout serves all four phases and meets the core's LO lines at its left edge.
+![Gm](gm.png)
+
+![op-amp](opamp.png)
+
+![TIA feedback network](tia_feedback.png)
+
+![bias](bias.png)
 
 ## Model
 
@@ -155,7 +176,7 @@ The bench sets every coefficient before the first clock, from plusargs. Each com
 | core_even, core_odd (e, o) | the whole mixer at slow_cold with a -40 dBm tone at the LO, without a blocker and with a -15 dBm blocker 5 MHz above and 5 MHz below the LO | Newton steps on the model until its gain change matches the transistors' on both sides within 0.002 dB |
 | tia_limit_v | the whole mixer, RF at the LO frequency, driven to 1.2 V without a limit, 2.8 to 5.8 dB past where the TIA's output stops rising in a DC sweep | the level at which the model's settled output matches the transistors' |
 
-The blocker runs are made only in the bench's run for its blocker row, which sets model_blocker and is judged at slow_cold, where the specification judges the blocker. Every other run, the planted degeneration fault's too, leaves e and o at zero, so the model_iip3 and model_gain_agreement rows judge the model without them. The blocker runs use benches/blocker.sp, the blocker bench's own deck, with Gear in every run.
+The blocker runs are made only in the bench's run for its blocker row, which sets model_blocker and is judged at slow_cold, where the specification judges the blocker. Every other run, the planted degeneration fault's too, leaves e and o at zero, so the model_iip3 and model_gain_agreement rows judge the model without them. The blocker runs use benches/blocker.sp, the blocker bench's own deck, with Gear in every run. That run leaves out the tone run at 300 kHz, which only the gain rows read, and takes the input divider from the -30 dBm level run instead.
 
 The `model` bench makes all of these runs at the corner it is given, writes the coefficients into coefficients.txt in its run folder, and then holds the model to the transistors. A tone 300 kHz above the LO at -40 dBm gives the gain of the whole mixer, with the drawn core and buffers, and the model must agree within 0.5 dB. Two tones 5.3 and 10.3 MHz above the LO at -30 dBm each give the model's third-order product at 300 kHz, from which the bench prints the IIP3 in available power. It also checks that the fitted cubic reproduces the gm block's own two-tone IIP3 at -25 dBm within 1 dB. For the blocker row it runs the whole mixer once more on each side with the blocker at -12 dBm, and the model's gain change must agree with the transistors' within 0.3 dB on both sides (row model_blocker_agreement). These -12 dBm runs take no part in the fit.
 

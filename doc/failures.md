@@ -181,3 +181,19 @@ Most of that memory was the op-amps' false common mode, which moved at twice the
 In the clean-clone run of commit c5b6099 the model_gain_agreement row read 0.54 dB at fast_cold, against at most 0.5 dB, after the LO lines were shielded and the buffers' first stage re-centred. The model bench's tone run at 300 kHz, with trapezoids at trtol=20 and 50 ps steps, read the transistor gain as 15.46 dB, while the function bench, with trapezoids of at most 25 ps, read 14.96 dB for the same tone, and the model 14.92 dB. The wide tolerance let the I and Q windows drift, as it had in the function bench before (the entry on trapezoidal integration above).
 
 Fix: the tone run takes trapezoids at the default tolerance with steps of at most 25 ps, as the function bench does. `signoff sim signoff/quadmix.toml model --corner fast_cold,tt` at commit 1b4bb6e read a transistor gain of 14.96 dB at fast_cold and 14.48 dB at tt, and gain errors of 0.04 and 0.06 dB.
+
+## The feedback capacitors need more MIM than the kit allows a chip
+
+Each TIA's feedback network holds two 135 pF capacitors, which set its 1.3 MHz pole with the 900 ohm feedback resistors. Drawn as 108 units of 28.82 um each (the generator draws at most 30 um a side), the network holds 184,737 um² of MIM, and `signoff run signoff/tia_feedback.toml` fails the kit's rule MIM.gR, a recommended total of 174,800 um² of MIM per chip, which signoff applies. The two networks need 370,000 um², and the rest of the mixer about 75,000 um² more. The capacitance cannot shrink in this architecture: the 900 ohm sets the gain, and a larger resistor with a smaller Gm current would raise the noise, which stands at 3.91 of 4.0 nV/rtHz. MOS capacitors, six to eight times denser, would sit near their threshold, because the inputs rest at 0.2 V and the outputs at 0.34 V. Not fixed. The DRC item stays open in signoff/pending.
+
+## The Gm's output impedance was read as a differential figure
+
+The row of signoff/gm.toml first asked for 400 ohm at 920 MHz, from the 355-505j ohm that the blocker study took for one side of the Gm. That figure is the differential impedance: a scratch run of the schematic of commit fcf7d99 at slow_cold read 359-506j ohm differential, so 180-253j ohm per side. The drawn Gm reads 229 to 251 ohm per side over the corners, against 282 to 328 ohm on the schematic, because its drains carry 169 fF of wiring where the estimate was 40 fF. The row now asks for 200 ohm per side, at which at least 80% of the Gm's current enters the core's 58 ohm. The study's linear Gm in benches/parts/linear_blocks.sp still holds the differential figure per side, so its row of doc/blocker_study.csv overstates the current that reaches the core. The study has not been rerun, and signoff/pending lists it.
+
+## Circuit faults stopped reaching the simulation
+
+Once the bias and the Gm were drawn, the whole mixer simulated their extractions, and the planted faults, which changed only cells/bias.spice and cells/gm.spice, would have left the simulated circuit as it was. Each circuit fault now changes the schematic and the layout script alike, as a slip made in both would, and its build redraws and re-extracts the block. A trial on a scratch copy extracted both faulty blocks with their schematics matched: the start-up device's drain floats, and the pair's sources sit on vss.
+
+## Magic leaves the resistor marker off
+
+Magic writes rppd resistors without the EXTBlock layer (111/0), and without it the extraction of the written GDS finds no resistor, so LVS misses every rppd. The drawn Gm, op-amp, bias and feedback network add the layer in a KLayout step after Magic writes the GDS, over each resistor's body and heads. The kit's generators also left Metal2 notches beside gate bars and too little Metal2 on narrow resistor heads, which the scripts now fill.
