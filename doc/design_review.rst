@@ -191,7 +191,7 @@ Once every row was built, the design was reviewed again: a clean-clone CI run, o
      - CI took 33 minutes 44 s, with ``blocker`` at 1421 s.
      - moderate
      - ``blocker`` is a command bench (scripts/blocker_bench.py) that runs its quiet and blocked runs side by side, both with Gear, so the bench takes as long as one run. Trapezoids in the quiet run would have read 0.08 dB more quiet gain at slow_cold. The ``model`` bench makes its five blocker runs only for its blocker row, so the planted degeneration fault, which reruns the model bench at every corner, does not repeat them. The README records the per-run times.
-     - Not met. The clean-clone ``.ci/run`` of commit c5b6099 took 44 minutes 52 s, and that of commit c623772 46 minutes 36 s, of which 686 s were the planted faults. The blocker bench's Gear runs took 1050 to 1102 s, and ``function``, ``noise`` and the model's tone runs up to 792 s, with every core busy (README, Simulation time). The rows' runs add up to about 20,000 s, half of it in the ``model`` bench, so 30 minutes needs about 40% less simulation. A wider charge tolerance shortened every Gear run but moved the blocker figure by up to 0.17 dB and was not kept. It stays in signoff/pending as deck_time.
+     - Not met. The clean-clone ``.ci/run`` of commit c5b6099 took 44 minutes 52 s, and that of commit c623772 46 minutes 36 s, of which 686 s were the planted faults. The blocker bench's Gear runs took 1050 to 1102 s, and ``function``, ``noise`` and the model's tone runs up to 792 s, with every core busy (README, Simulation time). The rows' runs add up to about 20,000 s, half of it in the ``model`` bench, so 30 minutes needs about 40% less simulation. A wider charge tolerance shortened every Gear run but moved the blocker figure by up to 0.17 dB and was not kept. It stays in signoff/pending as deck_time. Once the Gm, op-amps, feedback networks and bias were drawn, every whole-mixer run became about 20 to 60% slower under load, and the clean-clone ``.ci/run`` of commit 76271da took 58 minutes 43 s (2717 s for the rows, 727 s for the faults), although the model bench's tone run was shortened to 1.05 us, its blocker-row run left that tone run out, and that row was moved first among the design's own. Integration settings tried on the tone and blocker runs (trapezoids at trtol 20, steps of 50 ps, a 0.8 us blocker deck, Gear order and Newton limits) either moved a figure by 0.04 to 0.09 dB or saved nothing (README, Simulation time).
    * - D5
      - At slow_cold both operating points of ``disabled`` fell back to a transient one.
      - minor

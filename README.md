@@ -25,49 +25,49 @@ The LO buffers invert, so the gate clock of the I+ switches comes from lo_in, an
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit c623772, with an empty HOME, which ran `signoff run` on every configuration in signoff/. The source column says what each figure was simulated on. "Extracted" means the whole mixer with the drawn switch core and LO buffers extracted and the Gm, bias and TIAs as schematic. Every whole-mixer bench (gain, blocker, function, power, noise, disabled, startup, lo_windows, iq_mismatch and the whole-mixer runs of model) simulates the extracted core and buffers. "Model" means the real-number model in model/quadmix.sv, with coefficients from block runs at that corner.
+The figures below come from the clean-clone `.ci/run` of commit 76271da, with an empty HOME, which ran `signoff run` on every configuration in signoff/. The source column says what each figure was simulated on. "Extracted" means the whole mixer, or the TIA in the TIA benches, with every leaf block drawn and extracted, and only the lines between blocks on estimated loads. Every bench of the whole mixer (gain, blocker, function, power, noise, disabled, startup, lo_windows, iq_mismatch, inband_level and the whole-mixer runs of model) and the TIA benches (tia_ac, tia_loop) simulate those extractions. "Model" means the real-number model in model/quadmix.sv, with coefficients from block runs at that corner.
 
-That run ended SIGNOFF PASS for signoff/quadmix.toml, signoff/switch_core.toml and signoff/lo_buffer.toml, with every planted fault caught.
-
-| row | limit | source | tt | slow_cold | slow_hot | fast_cold | status |
-|---|---|---|---|---|---|---|---|
-| conversion gain | 12 to 16 dB | extracted | 14.61 | 13.62 | 13.68 | 15.03 | met |
-| blocker desense, 5 MHz above the LO | at least -1 dB | extracted | | -0.53 | | | met |
-| image rejection, worst of 20 seeds | at least 30 dB | extracted | 38.7 | | | | met |
-| TIA bandwidth, 888 / 1210 ohm source | 0.9 to 1.8 MHz | schematic | 1.269 / 1.275 | 1.058 / 1.063 | 1.037 / 1.043 | 1.577 / 1.584 | met |
-| input-referred noise at 300 kHz (.noise estimate) | at most 4.0 nV/rtHz | extracted | 3.91 | | | | met |
-| power | at most 18 mW | extracted | 16.96 | | | | met |
-| function gain at 300 kHz offset | 12 to 16 dB | extracted | 14.50 | | | | met |
-| function sideband ratio | at least 30 dB | extracted | 47.7 | 45.8 | 64.0 | 43.4 | met |
-| TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | schematic | 77.3 / 75.6 | 80.3 / 78.5 | 80.0 / 77.8 | 74.7 / 73.2 | met |
-| TIA common-mode phase margin | at least 45 deg | schematic | 71.0 | 72.4 | 78.2 | 69.4 | met |
-| bias start-up | at most 20 us | extracted | 1.32 | 1.59 | 1.71 | 1.17 | met |
-| model gain agreement at 300 kHz | at most 0.5 dB | model against extracted | 0.11 | 0.03 | 0.18 | 0.10 | met |
-| model IIP3 | at least -4 dBm | model | 6.88 | 4.81 | 6.49 | 7.11 | met |
-
-The design adds rows of its own, in the same configuration and in the drawn blocks' configurations:
+That run ended SIGNOFF PASS for signoff/quadmix.toml and for the configurations of the switch core, LO buffer, Gm, op-amp and bias, with every planted fault caught. signoff/tia_feedback.toml ended SIGNOFF OPEN on its one pending DRC item (the Layout section).
 
 | row | limit | source | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| blocker desense, 5 MHz below the LO | at least -1 dB | extracted | | -0.64 | | | met |
-| model's blocker loss against the transistors', -12 dBm above and below the LO, worse side | at most 0.3 dB | model against extracted | | 0.06 | | | met |
-| LO window gap | at least 0 ps | extracted | 18.94 | 34.61 | 33.71 | 11.35 | met |
-| LO window gap, worst of 20 seeds | at least 0 ps | extracted | | | | 5.40 | met |
-| disabled supply, LO running | at most 10 uA | extracted | 1.39 | 0.12 | 1.90 | 1.35 | met |
-| TIA in-band level fall | at most 5 mV | schematic | | 3.06 | | | met |
-| model's cubic fit against the gm block's own IIP3 | at most 1 dB | model against schematic | 0.18 | 0.14 | 0.20 | 0.15 | met |
-| path resistance (signoff/switch_core.toml) | at most 70 ohm | drawn core | 38.7 | 64.7 | 66.7 | 28.0 | met |
-| window gap, schematic core as load (signoff/lo_buffer.toml) | at least 0 ps | drawn buffer | 21.45 | 40.86 | 39.20 | 11.85 | met |
+| conversion gain | 12 to 16 dB | extracted | 14.59 | 13.66 | 13.82 | 14.98 | met |
+| blocker desense, 5 MHz above the LO | at least -1 dB | extracted | | -0.61 | | | met |
+| image rejection, worst of 20 seeds | at least 30 dB | extracted | 39.4 | | | | met |
+| TIA bandwidth, 888 / 1210 ohm source | 0.9 to 1.8 MHz | extracted | 1.264 / 1.270 | 1.055 / 1.060 | 1.034 / 1.040 | 1.571 / 1.577 | met |
+| input-referred noise at 300 kHz (.noise estimate) | at most 4.0 nV/rtHz | extracted | 3.94 | | | | met |
+| power | at most 18 mW | extracted | 16.92 | | | | met |
+| function gain at 300 kHz offset | 12 to 16 dB | extracted | 14.45 | | | | met |
+| function sideband ratio | at least 30 dB | extracted | 52.4 | 50.4 | 47.3 | 46.0 | met |
+| TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | extracted | 74.8 / 73.1 | 78.4 / 76.6 | 77.5 / 75.3 | 72.5 / 71.0 | met |
+| TIA common-mode phase margin | at least 45 deg | extracted | 71.7 | 72.9 | 78.3 | 70.1 | met |
+| bias start-up | at most 20 us | extracted | 1.39 | 1.68 | 1.80 | 1.21 | met |
+| model gain agreement at 300 kHz | at most 0.5 dB | model against extracted | 0.14 | 0.02 | 0.03 | 0.11 | met |
+| model IIP3 | at least -4 dBm | model | 6.77 | 4.69 | 6.47 | 6.99 | met |
+
+The design adds rows of its own, in the same configuration and in the drawn blocks' configurations (the Layout section gives the blocks' own rows):
+
+| row | limit | source | tt | slow_cold | slow_hot | fast_cold | status |
+|---|---|---|---|---|---|---|---|
+| blocker desense, 5 MHz below the LO | at least -1 dB | extracted | | -0.78 | | | met |
+| model's blocker loss against the transistors', -12 dBm above and below the LO, worse side | at most 0.3 dB | model against extracted | | 0.22 | | | met |
+| LO window gap | at least 0 ps | extracted | 18.82 | 34.36 | 33.48 | 11.29 | met |
+| LO window gap, worst of 20 seeds | at least 0 ps | extracted | | | | 5.27 | met |
+| disabled supply, LO running | at most 10 uA | extracted | 1.20 | 0.16 | 1.81 | 1.00 | met |
+| TIA in-band level fall | at most 5 mV | extracted | | 3.46 | | | met |
+| model's cubic fit against the gm block's own IIP3 | at most 1 dB | model against extracted | 0.19 | 0.15 | 0.22 | 0.15 | met |
+
+Against the clean-clone run of commit c623772, where only the core and buffers were drawn, the figures that moved most are the blocker rows, from -0.53 to -0.61 dB above the LO and from -0.64 to -0.78 dB below it, the model's blocker agreement, from 0.06 to 0.22 dB, and the TIA's differential phase margin, down by about 2 degrees. The blocker bench splits the loss above the LO into -0.62 dB in the Gm and +0.01 dB in the core, and below it into -0.66 and -0.11 dB. No run has yet separated which drawn block moved them. The drawn Gm's drains carry 169 fF of wiring where the schematic assumed 40 fF, which lowers its output impedance per side by about 20%, and the op-amps' extraction adds 2.9 pF of wiring each. The model, whose core terms are fitted at -15 dBm, shows less loss at -12 dBm below the LO than its own transistor run (-0.58 against -0.80 dB). Noise rose from 3.91 to 3.94 nV/rtHz and the gain moved by at most 0.14 dB.
 
 The drawn buffer reads wider gaps with the schematic core as its load, because that core has none of the LO lines' wiring capacitance. The row on the drawn buffers and core together is the one that holds for the product.
 
 Every row of the specification is met except the noise stretch row. The blocker row was the last to be met. At slow_cold the blocker above the LO cost 1.42 dB and the one below it 0.41 dB, because the op-amps' common-mode loop sensed each output through a sense device of its own, and the sense pair's exponential law turned the blocker's differential swing into a false common mode at twice the offset. `make blocker_study` and a probe of the op-amp traced the loss there (doc/failures.md and doc/blocker_study.csv). The sense dividers now meet at one node, and the row reads the figures in the table.
 
-The model IIP3 stretch row (0 dBm) is met at every corner. The model_iip3 and model_gain_agreement rows judge the model without the core's blocker terms, which the model bench fits only in its run for the blocker agreement row. With them the model reads 4.11 dBm at slow_cold against 3.34 dBm from a transistor two-tone record, and at tt 6.88 dBm against 7.98 dBm, which misses the 1 dB aimed at by 0.1 dB (doc/two_tone.csv, signoff/pending). The noise stretch row (3.0 nV/rtHz) is not met: it reads 3.91 (RF part 3.07, baseband part 2.42). The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis, and its RF part is referred by the current that each source drives into the TIA inputs. In a run without mismatch the function sideband ratio moves with the integration method (from 36.6 to 56.5 dB at slow_cold, doc/failures.md), so it shows the quadrature order with margin rather than the circuit's own image. The image from mismatch is the image-rejection row. The crossed corners are in doc/corners.md, and doc/datasheet.md gives the block's ports, operating conditions, main curves and the model's coefficients.
+The model IIP3 stretch row (0 dBm) is met at every corner. The model_iip3 and model_gain_agreement rows judge the model without the core's blocker terms, which the model bench fits only in its run for the blocker agreement row. With them the model read 4.11 dBm at slow_cold against 3.34 dBm from a transistor two-tone record, and at tt 6.88 dBm against 7.98 dBm, which misses the 1 dB aimed at by 0.1 dB (doc/two_tone.csv, signoff/pending). Those records were made at commits 44bd8b7 and 4e5ed8d, before the Gm, the op-amps, the feedback networks and the bias were drawn, and `make two_tone` has not been rerun since. The noise stretch row (3.0 nV/rtHz) is not met: it reads 3.94 (RF part 3.10, baseband part 2.43). The noise figure is an estimate from .noise with the switches held in W0, because ngspice has no periodic noise analysis, and its RF part is referred by the current that each source drives into the TIA inputs. In a run without mismatch the function sideband ratio moves with the integration method (from 36.6 to 56.5 dB at slow_cold, doc/failures.md), so it shows the quadrature order with margin rather than the circuit's own image. The image from mismatch is the image-rejection row. The crossed corners are in doc/corners.md, and doc/datasheet.md gives the block's ports, operating conditions, main curves and the model's coefficients.
 
 The block contains no logic, so no logic bench, reset test or OpenROAD flow applies.
 
-Three faults are planted in copies of the project, each a patch in tests/faults/ whose first lines say it is a deliberate test bug. `signoff run` applies each and checks that its row fails. The start-up device left unconnected fails bias_startup. The Gm's degeneration shorted, by tying the input pair's sources to vss, fails model_iip3. In the clean-clone run of commit c623772 the model then read below -4 dBm at three corners, lowest -8.46 dBm at slow_hot, and 5.95 dBm at the fourth. In that of commit be86216 it read -7.62 dBm at tt, -6.26 dBm at slow_hot and -8.11 dBm at fast_cold, and 4.83 dBm at slow_cold, because the gm block without degeneration is no longer cubic there: its own intercept at -25 dBm was -8.57 dBm and the fit missed it by 13.4 dB, which the gm_fit_agreement row would refuse. The transistor gain at 300 kHz fell from 14.51 to 7.52 dB at tt. Two LO gates swapped in the drawn core fail LVS in signoff/switch_core.toml.
+Three faults are planted in copies of the project, each a patch in tests/faults/ whose first lines say it is a deliberate test bug. `signoff run` applies each and checks that its row fails. The two circuit faults change the drawn block's schematic and its layout script alike, as a slip made in both would, and their builds redraw and re-extract the block, so that the whole mixer simulates the faulty extraction. The start-up device left unconnected fails bias_startup: in the clean-clone run of commit 76271da the bias did not settle within the 30 us window at slow_cold, and took 9.2, 4.7 and 15.1 us at tt, slow_hot and fast_cold. The Gm's degeneration shorted, by tying the input pair's sources to vss, fails model_iip3. In the same run the model read -8.08 dBm at tt, -8.48 dBm at slow_hot and -7.77 dBm at fast_cold, and 4.73 dBm at slow_cold, because the gm block without degeneration is no longer cubic there: the fit missed its own intercept by 15.9 dB, which the gm_fit_agreement row would refuse. The transistor gain at 300 kHz fell from 14.5 to 7.7 dB at tt. Two LO gates swapped in the drawn core fail LVS in signoff/switch_core.toml.
 
 ## Layout
 
@@ -84,7 +84,7 @@ Each drawn block has a configuration of its own in signoff/, which runs the kit'
 | tia_feedback | signoff/tia_feedback.toml | feedback pole, 1.0 to 1.7 MHz | 1.294 | 1.079 | 1.061 | 1.603 | 359,040 um² |
 | bias | signoff/bias.toml | op-amp bias current, 18.5 to 25 uA | 21.77 | 19.75 | 20.16 | 23.48 | 10,839 um² |
 
-These figures come from `signoff run` on each configuration in the work tree of commit COMMIT_HERE, and every configuration ended SIGNOFF PASS except signoff/tia_feedback.toml. Its DRC fails the kit's rule MIM.gR, a recommended total of 174,800 um² of MIM per chip, because the two 135 pF feedback capacitors need 184,737 um². The mixer's two networks need twice that, which this architecture cannot avoid (doc/failures.md), so the item stays open in signoff/pending.
+These figures come from `signoff run` on each configuration in the clean-clone `.ci/run` of commit 76271da, and every configuration ended SIGNOFF PASS except signoff/tia_feedback.toml, which ended SIGNOFF OPEN. Its DRC fails the kit's rule MIM.gR, a recommended total of 174,800 um² of MIM per chip, because the two 135 pF feedback capacitors need 184,737 um². The mixer's two networks need twice that, which this architecture cannot avoid (doc/failures.md), so the item stays open in signoff/pending.
 
 ![switch core](doc/switch_core.png)
 
@@ -132,7 +132,7 @@ Two targets hold the model to longer transistor records than CI can afford. Neit
 | `make two_tone` | a 3.7 us two-tone record of the whole mixer at tt and slow_cold, tones at -20 dBm each 5.3 and 10.3 MHz above the LO, beside a tone run for the gain at 300 kHz, then the `model` bench at both corners | doc/two_tone.csv, the transistors' IIP3 against the model's with the product's margin over the numerical floor at 700 kHz | about 2 hours |
 | `make plot_blocker` | the `model` bench at slow_cold, and Gear runs of the whole mixer at slow_cold with a blocker 5 MHz above the LO at -18, -15, -12 and -9 dBm and without one | doc/plots/blocker_desense.png and doc/model_sweep.csv | about 1.5 hours |
 
-Both come from study benches in studies/by_hand.toml, which scripts/transistor_records.py runs. `WORKERS=2` caps the runs that each bench keeps going at once (3 by default), and the model bench reads the same cap from `MODEL_BENCH_WORKERS`. `.ci/run` is what CI runs: it installs what it needs, runs `make test`, draws and extracts the layouts, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
+Both come from study benches in studies/by_hand.toml, which scripts/transistor_records.py runs. `WORKERS=2` caps the runs that each bench keeps going at once (3 by default), and the model bench reads the same cap from `MODEL_BENCH_WORKERS`. `.ci/run` is what CI runs: it installs what it needs, runs `make test`, draws and extracts the layouts, runs `signoff run` on every configuration in signoff/, the drawn blocks' beside the whole mixer's, and prints signoff/pending.
 
 ## Benches
 
@@ -163,23 +163,25 @@ Every bench except `model` and `blocker` is a plain ngspice deck in benches/. Th
 
 A whole-mixer transient costs about 1.5 to 2.5 ms per Newton iteration, most of it in the PSP model. The long decks therefore keep their records short and choose their integration by what they measure. `gain` and `blocker` extrapolate each level to its settled value from three window means, so they need not wait out the TIA's settling. `function` fits the TIA's settling tail with its tone. `gain`, `noise` and `power` read magnitudes only and integrate with trapezoids at a wide truncation tolerance, a third of Gear's Newton iterations. `function` and the model bench's tone run take trapezoids with steps of at most 25 ps, which keep the I and Q windows in step. Every run of benches/blocker.sp keeps Gear, because trapezoids rang under the blocker and read 0.08 dB more gain in the quiet run. doc/failures.md gives the comparisons with Gear behind each choice. `blocker` runs its quiet run and the blocker on each side at once, and the `model` bench runs its whole-mixer and block runs at once, so each bench lasts about as long as its longest run.
 
-The clean-clone run of commit c623772 took these times, read from each run's log, with every core busy and more runs than cores:
+The clean-clone run of commit 76271da took these times, read from each run's log, with every core busy and more runs than cores:
 
 | deck | simulated time | integration | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| gain | 1.0 us | trapezoids, trtol 20 | 368 s | 334 s | 323 s | 387 s |
-| function | 1.3 us | trapezoids, 25 ps steps | 791 s | 613 s | 500 s | 669 s |
-| blocker, quiet and each side | 1.0 us | Gear | | 1050 to 1102 s | | |
-| noise | 1.5 us, the held .noise and the offset sweep | trapezoids, trtol 20 | 766 s | | | |
-| power | 0.5 us | trapezoids, trtol 20 | 186 s | | | |
-| iq_mismatch, each of 20 seeds | two 8.7 ns windows | Gear, 2 ps steps | 73 to 101 s | | | |
-| model, small in-band level | 0.7 us | trapezoids, trtol 20 | 274 s | 228 s | 198 s | 326 s |
-| model, large in-band level | 0.7 us | trapezoids, trtol 20 | 334 s | 299 s | 284 s | 300 s |
-| model, tone at 300 kHz | 1.2 us | trapezoids, 25 ps steps | 757 s | 684 s | 649 s | 792 s |
-| model, gm block, each of three levels | 0.3 us | Gear, 20 ps steps | 37 to 39 s | 34 to 42 s | 30 to 41 s | 28 to 38 s |
-| model, blocker row, quiet and -15 and -12 dBm on each side | 1.0 us | Gear | | 620 to 663 s | | |
+| gain | 1.0 us | trapezoids, trtol 20 | 436 s | 404 s | 401 s | 480 s |
+| function | 1.3 us | trapezoids, 25 ps steps | 1270 s | 957 s | 776 s | 985 s |
+| blocker, quiet and each side | 1.0 us | Gear | | 1427 to 1444 s | | |
+| noise | 1.5 us, the held .noise and the offset sweep | trapezoids, trtol 20 | 1211 s | | | |
+| power | 0.5 us | trapezoids, trtol 20 | 275 s | | | |
+| iq_mismatch, each of 20 seeds | two 8.7 ns windows | Gear, 2 ps steps | 82 to 159 s | | | |
+| model, small in-band level | 0.7 us | trapezoids, trtol 20 | 381 s | 330 s | 342 s | 441 s |
+| model, large in-band level | 0.7 us | trapezoids, trtol 20 | 434 s | 409 s | 400 s | 442 s |
+| model, tone at 300 kHz | 1.05 us | trapezoids, 25 ps steps | 1065 s | 903 s | 879 s | 1070 s |
+| model, gm block, each of three levels | 0.3 us | Gear, 20 ps steps | 41 to 53 s | 38 to 50 s | 48 to 51 s | 44 to 50 s |
+| model, blocker row, quiet and -15 and -12 dBm on each side | 1.0 us | Gear | | 1013 to 1045 s | | |
 
-Every other deck took 90 s or less. The whole `.ci/run` took 46 minutes 36 s of wall time on 8 cores: 1968 s for the rows of signoff/quadmix.toml, 686 s for its planted faults, and under three minutes for the rest. That is over the 30 minutes aimed at, and the Gear runs, `function`, `noise` and the model's tone runs took longer than ten minutes under that load, so signoff/pending lists both as deck_time. The rows' runs add up to about 20,000 s, so every core stays busy until the last runs end, and 30 minutes would need about 40% less simulation. Half of it is the `model` bench, which holds the model to whole-mixer runs of its own at every corner and under the blocker (D2 in doc/design_review.rst). Two settings that shorten every run were tried with scratch configurations on the circuit before the common-mode fix, and not kept. A charge tolerance of 3e-14 or 1e-13 C, against the default 1e-14 C, cut a Gear run's time steps by up to 2.5 times but moved the blocker figure from -1.42 dB to -1.50 and -1.59 dB. The KLU solver saved nothing, because the PSP model takes 90% of each run.
+Every other deck took 160 s or less. The whole `.ci/run` took 58 minutes 43 s of wall time on 8 cores: 2717 s for the rows of signoff/quadmix.toml, 727 s for its planted faults, and about three minutes for the tests, the layouts and their extraction. The drawn blocks' own configurations ran beside the whole mixer's and ended before it.
+
+That is over the 30 minutes aimed at, and most long runs took over ten minutes under that load, so signoff/pending lists it as deck_time. Drawing the Gm, the op-amps, the feedback networks and the bias made every whole-mixer run slower, by about 20 to 60% under load against the run of commit c623772, because their extractions add about a thousand wiring capacitors and the long resistors' series segments. The couplings under 1 fF would have made it about three times slower with the default solver, which the extraction step avoids (the Layout section and doc/failures.md). Three changes cut the work on the way: the model bench's tone run ends at 1.05 us where it ended at 1.2 us (its gain moved by 0.003 to 0.024 dB in the runs of commit c623772), the model bench's run for its blocker row leaves out that tone run, and that row stands first among the design's own, so its five Gear runs start before the short decks. Settings that shorten every run were tried and not kept. A charge tolerance of 3e-14 or 1e-13 C, against the default 1e-14 C, cut a Gear run's time steps by up to 2.5 times but moved the blocker figure from -1.42 dB to -1.50 and -1.59 dB. Trapezoids at trtol 20 in the tone run, with 25 ps steps, took 9 to 17% fewer steps but read the gain 0.01 to 0.09 dB lower. A blocker deck of 0.8 us, its tone starting at 0.3 us, moved the blocker figures by 0.04 and 0.07 dB. Steps of at most 50 ps in the tone run took as long as 25 ps, and the Gear order and Newton iteration limits changed nothing, because the truncation error sets the steps.
 
 ## Documents
 

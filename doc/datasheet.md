@@ -59,35 +59,39 @@ Each buffer inverts, so the I+ switches are clocked from lo_in, and so on for ea
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit c623772, which ran `signoff run` on every configuration in signoff/. The source column says what was simulated. "Extracted" is the whole mixer with the drawn switch core and LO buffers extracted, and the Gm, bias and TIAs as schematic with estimated wire loads. "Model" is model/quadmix.sv with coefficients from block runs at the same corner.
+Every figure below comes from the clean-clone `.ci/run` of commit 76271da, which ran `signoff run` on every configuration in signoff/. The source column says what was simulated. "Extracted" is the whole mixer, or the TIA in the TIA benches, with every leaf block drawn and extracted and the lines between blocks on estimated loads. "Model" is model/quadmix.sv with coefficients from block runs at the same corner.
 
 | row | limit | source | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| conversion gain, RF at the LO frequency | 12 to 16 dB | extracted | 14.61 | 13.62 | 13.68 | 15.03 | met |
-| gain change under a -12 dBm blocker 5 MHz above the LO | at least -1 dB | extracted | | -0.53 | | | met |
-| gain change under a -12 dBm blocker 5 MHz below the LO | at least -1 dB | extracted | | -0.64 | | | met |
-| image rejection, worst of 20 mismatch seeds | at least 30 dB | extracted | 38.7 | | | | met |
-| TIA -3 dB bandwidth, 888 / 1210 ohm core source | 0.9 to 1.8 MHz | schematic | 1.269 / 1.275 | 1.058 / 1.063 | 1.037 / 1.043 | 1.577 / 1.584 | met |
-| input-referred noise at 300 kHz, .noise estimate | at most 4.0 nV/rtHz | extracted | 3.91 | | | | met |
-| power with the LO running | at most 18 mW | extracted | 16.96 | | | | met |
-| gain at 300 kHz offset | 12 to 16 dB | extracted | 14.50 | | | | met |
-| sideband ratio of I + jQ at 300 kHz offset | at least 30 dB | extracted | 47.7 | 45.8 | 64.0 | 43.4 | met |
-| TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | schematic | 77.3 / 75.6 | 80.3 / 78.5 | 80.0 / 77.8 | 74.7 / 73.2 | met |
-| TIA common-mode phase margin | at least 45 deg | schematic | 71.0 | 72.4 | 78.2 | 69.4 | met |
-| bias start-up | at most 20 us | extracted | 1.32 | 1.59 | 1.71 | 1.17 | met |
-| model gain against the transistors at 300 kHz | at most 0.5 dB | model against extracted | 0.11 | 0.03 | 0.18 | 0.10 | met |
-| model IIP3, tones at 5.3 and 10.3 MHz | at least -4 dBm | model | 6.88 | 4.81 | 6.49 | 7.11 | met |
-| model IIP3, stretch | at least 0 dBm | model | 6.88 | 4.81 | 6.49 | 7.11 | met |
-| noise, stretch | at most 3.0 nV/rtHz | extracted | 3.91 | | | | not met |
-| least gap between adjacent LO windows | at least 0 ps | extracted | 18.94 | 34.61 | 33.71 | 11.35 | met |
-| least gap between adjacent LO windows, worst of 20 mismatch seeds | at least 0 ps | extracted | | | | 5.40 | met |
-| supply current with en low and the LO running | at most 10 uA | extracted | 1.39 | 0.12 | 1.90 | 1.35 | met |
-| TIA output fall over an in-band DC sweep | at most 5 mV | schematic | | 3.06 | | | met |
-| model's cubic fit against the gm block's own IIP3 | at most 1 dB | model against schematic | 0.18 | 0.14 | 0.20 | 0.15 | met |
-| model's gain change against the transistors' under a -12 dBm blocker, worse of the two sides | at most 0.3 dB | model against extracted | | 0.06 | | | met |
+| conversion gain, RF at the LO frequency | 12 to 16 dB | extracted | 14.59 | 13.66 | 13.82 | 14.98 | met |
+| gain change under a -12 dBm blocker 5 MHz above the LO | at least -1 dB | extracted | | -0.61 | | | met |
+| gain change under a -12 dBm blocker 5 MHz below the LO | at least -1 dB | extracted | | -0.78 | | | met |
+| image rejection, worst of 20 mismatch seeds | at least 30 dB | extracted | 39.4 | | | | met |
+| TIA -3 dB bandwidth, 888 / 1210 ohm core source | 0.9 to 1.8 MHz | extracted | 1.264 / 1.270 | 1.055 / 1.060 | 1.034 / 1.040 | 1.571 / 1.577 | met |
+| input-referred noise at 300 kHz, .noise estimate | at most 4.0 nV/rtHz | extracted | 3.94 | | | | met |
+| power with the LO running | at most 18 mW | extracted | 16.92 | | | | met |
+| gain at 300 kHz offset | 12 to 16 dB | extracted | 14.45 | | | | met |
+| sideband ratio of I + jQ at 300 kHz offset | at least 30 dB | extracted | 52.4 | 50.4 | 47.3 | 46.0 | met |
+| TIA differential phase margin, 888 / 1210 ohm | at least 60 deg | extracted | 74.8 / 73.1 | 78.4 / 76.6 | 77.5 / 75.3 | 72.5 / 71.0 | met |
+| TIA common-mode phase margin | at least 45 deg | extracted | 71.7 | 72.9 | 78.3 | 70.1 | met |
+| bias start-up | at most 20 us | extracted | 1.39 | 1.68 | 1.80 | 1.21 | met |
+| model gain against the transistors at 300 kHz | at most 0.5 dB | model against extracted | 0.14 | 0.02 | 0.03 | 0.11 | met |
+| model IIP3, tones at 5.3 and 10.3 MHz | at least -4 dBm | model | 6.77 | 4.69 | 6.47 | 6.99 | met |
+| model IIP3, stretch | at least 0 dBm | model | 6.77 | 4.69 | 6.47 | 6.99 | met |
+| noise, stretch | at most 3.0 nV/rtHz | extracted | 3.94 | | | | not met |
+| least gap between adjacent LO windows | at least 0 ps | extracted | 18.82 | 34.36 | 33.48 | 11.29 | met |
+| least gap between adjacent LO windows, worst of 20 mismatch seeds | at least 0 ps | extracted | | | | 5.27 | met |
+| supply current with en low and the LO running | at most 10 uA | extracted | 1.20 | 0.16 | 1.81 | 1.00 | met |
+| TIA output fall over an in-band DC sweep | at most 5 mV | extracted | | 3.46 | | | met |
+| model's cubic fit against the gm block's own IIP3 | at most 1 dB | model against extracted | 0.19 | 0.15 | 0.22 | 0.15 | met |
+| model's gain change against the transistors' under a -12 dBm blocker, worse of the two sides | at most 0.3 dB | model against extracted | | 0.22 | | | met |
 | closed-path on-resistance of the core | at most 70 ohm | drawn core | 38.7 | 64.7 | 66.7 | 28.0 | met |
+| Gm output impedance per side at 920 MHz | at least 200 ohm | drawn Gm | 233.9 | 250.7 | 234.0 | 229.2 | met |
+| op-amp input-referred offset in its TIA, worst of 20 seeds | at most 3 mV | drawn op-amp | 0.54 | | | | met |
+| feedback network pole | 1.0 to 1.7 MHz | drawn network | 1.294 | 1.079 | 1.061 | 1.603 | met |
+| op-amp bias current | 18.5 to 25 uA | drawn bias | 21.77 | 19.75 | 20.16 | 23.48 | met |
 
-The model rows judge the model without the core's blocker terms, which the bench fits only in its run for the blocker row. With them, the model's IIP3 at slow_cold reads 4.11 dBm (Model, below).
+The model rows judge the model without the core's blocker terms, which the bench fits only in its run for the blocker row. With them, the model's IIP3 at slow_cold read 4.11 dBm before the Gm, op-amps, feedback networks and bias were drawn (Model, below).
 
 Every row of the specification is met, and only the noise stretch row is not. The blocker loss was once larger above the LO than below it, because the op-amps' common-mode loop read each output through a sense device of its own and turned the blocker's differential swing into a false common mode (doc/failures.md). The sideband ratio is taken without mismatch and moves with the integration method, so it shows the quadrature order with margin, and the image from mismatch is the image-rejection row.
 
@@ -101,7 +105,7 @@ The TIA's transimpedance with the core's highest baseband source resistance, 121
 
 ![gain change against blocker level](plots/blocker_desense.png)
 
-The gain change of a -40 dBm wanted tone at the LO against the level of a blocker 5 MHz from the LO, at slow_cold (`make plot_blocker`). The curves are the model on each side, with the coefficients of the bench's blocker-row run, which carry the core's terms (doc/model_sweep.csv). The squares are Gear runs of the whole mixer with the extracted core and buffers, blocker above the LO, from `signoff sim studies/by_hand.toml blocker_levels --corner slow_cold`. Both runs were made at commit 4e5ed8d, and the curves were redrawn at commit 7dac2e3 once the target took the blocker-row coefficients.
+The gain change of a -40 dBm wanted tone at the LO against the level of a blocker 5 MHz from the LO, at slow_cold (`make plot_blocker`). The curves are the model on each side, with the coefficients of the bench's blocker-row run, which carry the core's terms (doc/model_sweep.csv). The squares are Gear runs of the whole mixer with the extracted core and buffers, blocker above the LO, from `signoff sim studies/by_hand.toml blocker_levels --corner slow_cold`. Both runs were made at commit 4e5ed8d, and the curves were redrawn at commit 7dac2e3 once the target took the blocker-row coefficients. They predate the drawing of the Gm, op-amps, feedback networks and bias, which moved the blocker figures at -12 dBm to -0.61 dB above the LO and -0.78 dB below it in CI, and they have not been redrawn.
 
 | blocker above the LO | -18 dBm | -15 dBm | -12 dBm | -9 dBm |
 |---|---|---|---|---|
@@ -172,13 +176,13 @@ The bench sets every coefficient before the first clock, from plusargs. Each com
 | gm_linear, gm_cubic (g1, g3, complex) | the gm block alone, with its bias, into a resistor and a capacitor per side that stand for the core's input impedance, read from the whole mixer at -30 dBm | two tones at 915 and 925 MHz at -25, -20 and -15 dBm each, a least-squares fit of both tones and both third-order products |
 | gm_limit_v | the same fit | the drive at which the cubic turns over |
 | tia_gain_ohm, tia_pole_hz | the TIA alone, driven by a current through the core's baseband source impedance | a single-pole fit of its transimpedance from 10 kHz to 3 MHz |
-| core_loss (L, complex) | the whole mixer at -30 dBm, RF at the LO frequency, drawn core and buffers | the settled I and Q levels over g1, sqrt(2)/pi and R |
+| core_loss (L, complex) | the whole mixer at -30 dBm, RF at the LO frequency, every block drawn and extracted | the settled I and Q levels over g1, sqrt(2)/pi and R |
 | core_even, core_odd (e, o) | the whole mixer at slow_cold with a -40 dBm tone at the LO, without a blocker and with a -15 dBm blocker 5 MHz above and 5 MHz below the LO | Newton steps on the model until its gain change matches the transistors' on both sides within 0.002 dB |
 | tia_limit_v | the whole mixer, RF at the LO frequency, driven to 1.2 V without a limit, 2.8 to 5.8 dB past where the TIA's output stops rising in a DC sweep | the level at which the model's settled output matches the transistors' |
 
 The blocker runs are made only in the bench's run for its blocker row, which sets model_blocker and is judged at slow_cold, where the specification judges the blocker. Every other run, the planted degeneration fault's too, leaves e and o at zero, so the model_iip3 and model_gain_agreement rows judge the model without them. The blocker runs use benches/blocker.sp, the blocker bench's own deck, with Gear in every run. That run leaves out the tone run at 300 kHz, which only the gain rows read, and takes the input divider from the -30 dBm level run instead.
 
-The `model` bench makes all of these runs at the corner it is given, writes the coefficients into coefficients.txt in its run folder, and then holds the model to the transistors. A tone 300 kHz above the LO at -40 dBm gives the gain of the whole mixer, with the drawn core and buffers, and the model must agree within 0.5 dB. Two tones 5.3 and 10.3 MHz above the LO at -30 dBm each give the model's third-order product at 300 kHz, from which the bench prints the IIP3 in available power. It also checks that the fitted cubic reproduces the gm block's own two-tone IIP3 at -25 dBm within 1 dB. For the blocker row it runs the whole mixer once more on each side with the blocker at -12 dBm, and the model's gain change must agree with the transistors' within 0.3 dB on both sides (row model_blocker_agreement). These -12 dBm runs take no part in the fit.
+The `model` bench makes all of these runs at the corner it is given, writes the coefficients into coefficients.txt in its run folder, and then holds the model to the transistors. A tone 300 kHz above the LO at -40 dBm gives the gain of the whole mixer, every block drawn and extracted, and the model must agree within 0.5 dB. Two tones 5.3 and 10.3 MHz above the LO at -30 dBm each give the model's third-order product at 300 kHz, from which the bench prints the IIP3 in available power. It also checks that the fitted cubic reproduces the gm block's own two-tone IIP3 at -25 dBm within 1 dB. For the blocker row it runs the whole mixer once more on each side with the blocker at -12 dBm, and the model's gain change must agree with the transistors' within 0.3 dB on both sides (row model_blocker_agreement). These -12 dBm runs take no part in the fit.
 
 The figures below come from the model run of `make plot_blocker`, `MODEL_BENCH_WORKERS=3 signoff sim signoff/quadmix.toml model --corner slow_cold --out build/plots/blocker_model`, at commit 4e5ed8d. The other corners' coefficients come from the same bench in CI, and the datasheet lists the slow_cold ones, where the blocker is judged.
 

@@ -197,3 +197,13 @@ Once the bias and the Gm were drawn, the whole mixer simulated their extractions
 ## Magic leaves the resistor marker off
 
 Magic writes rppd resistors without the EXTBlock layer (111/0), and without it the extraction of the written GDS finds no resistor, so LVS misses every rppd. The drawn Gm, op-amp, bias and feedback network add the layer in a KLayout step after Magic writes the GDS, over each resistor's body and heads. The kit's generators also left Metal2 notches beside gate bars and too little Metal2 on narrow resistor heads, which the scripts now fill.
+
+## The extracted op-amps slowed every factorisation twentyfold
+
+With every leaf block extracted, a 50 ns slice of the `gain` deck at tt took 102 s where the netlists with only the core and buffers drawn took 38 s, with the same 6,800 Newton iterations. Device evaluation rose by 15%, but the default solver's factorisation time rose from 2.2 to 54 s. The extractions hold about 970 wiring capacitors, 610 of them under 1 fF between two signal nets, and the sparse solver fills in around them. The KLU solver took 2.9 s to factorise the same matrix, but it cannot run .noise, which the `noise` bench needs.
+
+Fix: scripts/merge_fingers.py puts each coupling under 1 fF on vss at both ends, which keeps every net's capacitance and the couplings of 1 fF and more. The same slice then factorised in 0.8 s with the default solver. Rerun side by side on a quiet machine, the slice took 9.4 s with the old netlists, 15.7 s with KLU on the full extraction and 12.9 s with the grounded couplings. The rest of the increase is the extraction's own: the long resistors are drawn as series segments of 20 um, each a device of its own, and every wiring capacitor is an element.
+
+## The drawn blocks moved the blocker rows
+
+With every leaf block drawn and extracted, the clean-clone run of commit 76271da read the blocker's gain change at slow_cold as -0.61 dB above the LO and -0.78 dB below it, where the run of commit c623772, with only the core and buffers drawn, read -0.53 and -0.64 dB. The blocker bench puts -0.62 dB of the loss above the LO in the Gm and +0.01 dB in the core, and -0.66 and -0.11 dB below it. The model's blocker agreement moved from 0.06 to 0.22 dB: fitted at -15 dBm, the model reads -0.58 dB at -12 dBm below the LO where its own transistor run reads -0.80 dB. Both rows still hold (at least -1 dB, at most 0.3 dB), but the side below the LO now misses the -0.7 dB aimed at. The drawn Gm's drains carry 169 fF of wiring against the 40 fF first estimated, which lowers its output impedance by about 20%, and each op-amp's extraction adds 2.9 pF. No run has yet separated which block moved the figures. A rerun of `make blocker_study` on the drawn blocks, with one extraction at a time swapped for its schematic, is the next step.
