@@ -57,7 +57,7 @@ The design adds rows of its own, in the same configuration and in the drawn bloc
 | TIA in-band level fall | at most 5 mV | extracted | | 3.46 | | | met |
 | model's cubic fit against the gm block's own IIP3 | at most 1 dB | model against extracted | 0.19 | 0.15 | 0.22 | 0.15 | met |
 
-Against the clean-clone run of commit c623772, where only the core and buffers were drawn, the figures that moved most are the blocker rows, from -0.53 to -0.61 dB above the LO and from -0.64 to -0.78 dB below it, the model's blocker agreement, from 0.06 to 0.22 dB, and the TIA's differential phase margin, down by about 2 degrees. The blocker bench splits the loss above the LO into -0.62 dB in the Gm and +0.01 dB in the core, and below it into -0.66 and -0.11 dB. No run has yet separated which drawn block moved them. The drawn Gm's drains carry 169 fF of wiring where the schematic assumed 40 fF, which lowers its output impedance per side by about 20%, and the op-amps' extraction adds 2.9 pF of wiring each. The model, whose core terms are fitted at -15 dBm, shows less loss at -12 dBm below the LO than its own transistor run (-0.58 against -0.80 dB). Noise rose from 3.91 to 3.94 nV/rtHz and the gain moved by at most 0.14 dB.
+Against the clean-clone run of commit c623772, where only the core and buffers were drawn, the figures that moved most are the blocker rows, from -0.53 to -0.61 dB above the LO and from -0.64 to -0.78 dB below it, the model's blocker agreement, from 0.06 to 0.22 dB, and the TIA's differential phase margin, down by about 2 degrees. The blocker bench splits the loss above the LO into -0.62 dB in the Gm and +0.01 dB in the core, and below it into -0.66 and -0.11 dB. Runs with one block at a time back on its schematic put most of the move below the LO on the drawn Gm, whose drains carry 169 fF of wiring where the schematic assumed 40 fF: with the schematic Gm both sides read -0.57 dB (doc/failures.md). The model, whose core terms are fitted at -15 dBm, shows less loss at -12 dBm below the LO than its own transistor run (-0.58 against -0.80 dB). Noise rose from 3.91 to 3.94 nV/rtHz and the gain moved by at most 0.14 dB.
 
 The drawn buffer reads wider gaps with the schematic core as its load, because that core has none of the LO lines' wiring capacitance. The row on the drawn buffers and core together is the one that holds for the product.
 

@@ -206,4 +206,14 @@ Fix: scripts/merge_fingers.py puts each coupling under 1 fF on vss at both ends,
 
 ## The drawn blocks moved the blocker rows
 
-With every leaf block drawn and extracted, the clean-clone run of commit 76271da read the blocker's gain change at slow_cold as -0.61 dB above the LO and -0.78 dB below it, where the run of commit c623772, with only the core and buffers drawn, read -0.53 and -0.64 dB. The blocker bench puts -0.62 dB of the loss above the LO in the Gm and +0.01 dB in the core, and -0.66 and -0.11 dB below it. The model's blocker agreement moved from 0.06 to 0.22 dB: fitted at -15 dBm, the model reads -0.58 dB at -12 dBm below the LO where its own transistor run reads -0.80 dB. Both rows still hold (at least -1 dB, at most 0.3 dB), but the side below the LO now misses the -0.7 dB aimed at. The drawn Gm's drains carry 169 fF of wiring against the 40 fF first estimated, which lowers its output impedance by about 20%, and each op-amp's extraction adds 2.9 pF. No run has yet separated which block moved the figures. A rerun of `make blocker_study` on the drawn blocks, with one extraction at a time swapped for its schematic, is the next step.
+With every leaf block drawn and extracted, the clean-clone run of commit 76271da read the blocker's gain change at slow_cold as -0.61 dB above the LO and -0.78 dB below it, where the run of commit c623772, with only the core and buffers drawn, read -0.53 and -0.64 dB. The blocker bench puts -0.62 dB of the loss above the LO in the Gm and +0.01 dB in the core, and -0.66 and -0.11 dB below it. The model's blocker agreement moved from 0.06 to 0.22 dB: fitted at -15 dBm, the model reads -0.58 dB at -12 dBm below the LO where its own transistor run reads -0.80 dB. Both rows still hold (at least -1 dB, at most 0.3 dB), but the side below the LO now misses the -0.7 dB aimed at. The drawn Gm's drains carry 169 fF of wiring against the 40 fF first estimated, which lowers its output impedance by about 20%, and each op-amp's extraction adds 2.9 pF. Scratch configurations that left one block's layout key out of signoff/quadmix.toml, so that block ran on its schematic without wire loads and every other block on its extraction, ran `signoff sim ... blocker --corner slow_cold` at commit 6bf1957:
+
+| block on its schematic | above the LO | below the LO | core's share below |
+|---|---|---|---|
+| none (clean-clone CI of commit 76271da) | -0.61 dB | -0.78 dB | -0.11 dB |
+| Gm | -0.57 dB | -0.57 dB | +0.04 dB |
+| op-amps | -0.69 dB | -0.73 dB | -0.09 dB |
+| feedback networks | -0.58 dB | -0.74 dB | -0.09 dB |
+| bias | -0.59 dB | -0.79 dB | -0.14 dB |
+
+The drawn Gm makes most of the move below the LO, through the core's share, while its own share changes little (-0.66 dB against -0.60 dB). Its drains carry 169 fF of wiring where the schematic carries none, so its output impedance at the blocker's frequency changes how the current divides between it and the core. The drawn op-amps make the side above the LO better by 0.08 dB. Not fixed: less wiring on the Gm's drains is the next step.
