@@ -151,7 +151,11 @@ Both come from study benches in studies/by_hand.toml, which scripts/transistor_r
 | lo_windows | gate duty, edges and the gaps between adjacent windows, on the buffers and core alone | all |
 | startup | bias and output settling after a supply ramp, after enable returns with the outputs held high, and after the outputs are forced high and released with the bias running, with each block's current and the settled levels checked | all |
 | path_resistance | on-resistance of a closed path of the drawn core | all |
-| model | a command bench (scripts/model_bench.py) that simulates the gm block's two-tone response into a stand-in of the core, the TIA's transimpedance and the whole mixer at two in-band levels and with a tone 300 kHz above the LO. For its blocker row, which sets model_blocker, it adds the whole mixer under a blocker 5 MHz above and below the LO at -15 and -12 dBm and a quiet run, through benches/blocker.sp. It fits the model's coefficients, runs the model in Icarus, and prints the gain error against the transistors, the model's IIP3 and, for the blocker row, the model's blocker loss at -12 dBm against the transistors' | all |
+| gm_output | output impedance of one side of the drawn Gm at 920 MHz, with a differential test current, its inputs on the 100 ohm source and its bias from the bias block | all |
+| opamp_offset | input-referred offset of the drawn op-amp in its TIA with the feedback network, after a supply ramp, 20 seeds | tt |
+| feedback_pole | frequency where the drawn feedback network's branch from an output to the opposite input turns through 45 degrees | all |
+| bias_reference | the drawn bias's op-amp bias current after start-up, every output on its real load | all |
+| model | a command bench (scripts/model_bench.py) that simulates the gm block's two-tone response into a stand-in of the core, the TIA's transimpedance and the whole mixer at two in-band levels and with a tone 300 kHz above the LO. For its blocker row, which sets model_blocker, it adds the whole mixer under a blocker 5 MHz above and below the LO at -15 and -12 dBm and a quiet run, through benches/blocker.sp, and leaves out the tone run. It fits the model's coefficients, runs the model in Icarus, and prints the gain error against the transistors, the model's IIP3 and, for the blocker row, the model's blocker loss at -12 dBm against the transistors' | all |
 | core_impedance | the core's baseband impedance with the LO running, which benches/parts/core_source.sp holds | by hand |
 | noise_injection | tones injected at one switch and one degeneration half against the .noise referral | by hand |
 | blocker_side | the wanted tone's settled level under the blocker, with the Gm, the op-amps or the TIAs' output common mode replaced by stand-ins (benches/parts/linear_blocks.sp) or the windows reversed, and the blocker current into the core and its levels at the RF nodes and the TIA inputs | by hand |
