@@ -34,7 +34,7 @@ test: packages
 # draw the layouts from their Magic scripts
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/drawing.tcl
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl scripts/add_extblock.py
 	$(MAGIC) $< $@
 
 # extract each drawn block and merge its parallel fingers

@@ -497,21 +497,6 @@ foreach {net name} $ports {
 save bias
 gds write $output
 
-# add the EXTBlock layer that Magic leaves out of rppd
-# The block covers each resistor's poly by 0.18 um, as the kit's rules ask. Segments in one
-# ring stand 0.48 um apart, which would leave 0.12 um gaps in the block, under its least space
-# of 0.31 um, so the block is closed over them.
-set script [open bias_extblock.py w]
-puts $script {import klayout.db as db
-layout = db.Layout()
-layout.read(gds)
-top = layout.top_cell()
-poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
-body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-resistors = (poly + body).merged().interacting(body)
-top.shapes(layout.layer(111, 0)).insert(resistors.sized(340).sized(-160))
-layout.write(gds)}
-close $script
-exec klayout -b -r bias_extblock.py -rd gds=$output
+add_extblock $output
 puts "bias: wrote $output"
 quit -noprompt

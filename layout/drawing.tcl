@@ -29,3 +29,10 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
+
+# add the EXTBlock layer that Magic leaves out of rppd resistors
+set extblock_script [file join [file dirname [file dirname [file normalize [info script]]]] scripts add_extblock.py]
+proc add_extblock {output} {
+    global extblock_script
+    puts [exec klayout -b -r $extblock_script -rd gds=$output]
+}

@@ -650,20 +650,6 @@ pin vss metal3 [expr {$spine_x - 2.0}] [expr {$vss_low + 2.0}] [expr {$spine_x -
 save gm
 gds write $output
 
-# Magic writes rppd without its EXTBlock (111/0), without which the resistor is no device. Add
-# it in the top cell, 0.18 um around each resistor's body and heads.
-set extblock {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
-marker = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-block = (poly.interacting(marker) + marker).merged().sized(int(round(0.18 / layout.dbu))).merged()
-top.shapes(layout.layer(111, 0)).insert(block)
-layout.write(sys.argv[1])
-}
-exec python3 -c $extblock $output
+add_extblock $output
 puts "gm: wrote $output"
 quit -noprompt

@@ -743,22 +743,6 @@ if {[llength $faults]} {
 save opamp
 gds write $output
 
-# add the resistors' EXTBlock
-# Magic writes rppd without it (Rppd.d). It takes the outline of each resistor's pSD, which
-# holds the poly by 0.18 um.
-set add_block {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-psd = layout.layer(14, 0)
-block = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        cell.shapes(block).insert(cell.bbox_per_layer(psd))
-layout.write(sys.argv[1])
-}
-set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-exec $python -c $add_block $output
+add_extblock $output
 puts "opamp: wrote $output"
 quit -noprompt

@@ -254,19 +254,6 @@ pin vss metal2 [expr {$ground_x - 1.5}] [expr {$top_edge - 1.0}] [expr {$ground_
 save tia_feedback
 gds write $output
 
-# add the EXTBlock layer that Magic leaves out of rppd
-# The block covers each resistor's poly by 0.18 um, as the kit's rules ask.
-set script [open tia_feedback_extblock.py w]
-puts $script {import klayout.db as db
-layout = db.Layout()
-layout.read(gds)
-top = layout.top_cell()
-poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
-body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-resistors = (poly + body).merged().interacting(body)
-top.shapes(layout.layer(111, 0)).insert(resistors.sized(180))
-layout.write(gds)}
-close $script
-exec klayout -b -r tia_feedback_extblock.py -rd gds=$output
+add_extblock $output
 puts "tia_feedback: wrote $output"
 quit -noprompt

@@ -196,7 +196,7 @@ Once the bias and the Gm were drawn, the whole mixer simulated their extractions
 
 ## Magic leaves the resistor marker off
 
-Magic writes rppd resistors without the EXTBlock layer (111/0), and without it the extraction of the written GDS finds no resistor, so LVS misses every rppd. The drawn Gm, op-amp, bias and feedback network add the layer in a KLayout step after Magic writes the GDS, over each resistor's body and heads. The kit's generators also left Metal2 notches beside gate bars and too little Metal2 on narrow resistor heads, which the scripts now fill.
+Magic writes rppd resistors without the EXTBlock layer (111/0), and without it the extraction of the written GDS finds no resistor, so LVS misses every rppd. The drawn Gm, op-amp, bias and feedback network add the layer after Magic writes the GDS, through one KLayout script (scripts/add_extblock.py, called by add_extblock in layout/drawing.tcl), 0.18 um around each resistor's poly and marker, closed over the gaps between series segments. The kit's generators also left Metal2 notches beside gate bars and too little Metal2 on narrow resistor heads, which the scripts now fill.
 
 ## The extracted op-amps slowed every factorisation twentyfold
 
