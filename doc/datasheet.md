@@ -42,7 +42,7 @@ doc/corners.md gives the crossed corners, which are run by hand.
 
 ## Using the block
 
-Drive en high with the supply up. The bias starts by itself and settles within 1.7 us at every corner, after a supply ramp and after en returns (the `startup` row below). With en low the switch gates stay low, and with the LO running the block draws under 2 uA at the four corners of the results table. Leakage raises the current at 85 C and 1.32 V, and with fast devices there it is not under 2 uA.
+Drive en high with the supply up. The bias starts by itself and settles within 1.7 us at every corner, after a supply ramp and after en returns (the `startup` row below). With en low the switch gates stay low, and with the LO running the block draws under 2 uA at the four corners of the results table. Leakage raises the current at 85 C and 1.32 V. There it is not under 2 uA with fast or slow devices or the kit's mixed corners fs and sf, and it is highest with fast devices.
 
 Feed the LO as four full-swing sines and the RF through the LNA's differential output. The wanted channel appears as a tone in I + jQ at its offset above the LO, so a tone at f_LO + 300 kHz comes out at +300 kHz. The outputs sit at a common-mode level of their own. Every result below is with 2 pF on each output and no DC path, and a heavier load has not been simulated.
 
